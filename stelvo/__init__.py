@@ -1,0 +1,1 @@
+"""Stelvo: low-voltage current-mode bipolar cells for IHP SG13G2."""

@@ -1,0 +1,1 @@
+"""One layout generator per cell: build(layout) -> top cell."""

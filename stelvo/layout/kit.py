@@ -1,0 +1,71 @@
+"""The kit's SG13_dev PCells, loaded into plain python3 with pip's klayout.
+
+Each device is drawn by the kit's PCell and kept as its own static cell, so the GDS needs no library.
+"""
+import os
+import pathlib
+import sys
+
+import klayout.db as db
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_PYTHON = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+LIBRARY = "SG13_dev"
+
+
+class KitError(Exception):
+    pass
+
+
+def load_library():
+    """The SG13_dev library; fails with the path it looked in."""
+    library = db.Library.library_by_name(LIBRARY)
+    if library is not None:
+        return library
+    for path in (KIT_PYTHON, KIT_PYTHON / "pycell4klayout-api" / "source" / "python"):
+        if not path.is_dir():
+            raise KitError(f"kit PCells not found: missing folder {path}")
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise KitError(f"library {LIBRARY} did not register from {KIT_PYTHON}")
+    return library
+
+
+def static_device(layout, pcell, params, name):
+    """One static cell holding the kit PCell `pcell` drawn with `params`; cached by name."""
+    if layout.has_cell(name):
+        return layout.cell(name)
+    load_library()
+    variant = layout.create_cell(pcell, LIBRARY, params)
+    if variant is None:
+        raise KitError(f"PCell {pcell} not found in {LIBRARY}")
+    static_index = layout.convert_cell_to_static(variant.cell_index())
+    layout.delete_cell(variant.cell_index())
+    static = layout.cell(static_index)
+    static.name = name
+    return static
+
+
+def um(value):
+    """A size in um as the kit's PCells read it ("3.62u")."""
+    return f"{value:g}u"
+
+
+def npn13g2(layout, nx):
+    return static_device(layout, "npn13G2", {"Nx": nx}, f"npn13G2_nx{nx}")
+
+
+def nmos(layout, w, l, ng):
+    params = {"model": "sg13_lv_nmos", "w": um(w), "l": um(l), "ng": ng}
+    return static_device(layout, "nmos", params, f"sg13_lv_nmos_w{w:g}_l{l:g}_ng{ng}".replace(".", "p"))
+
+
+def rppd(layout, w, l):
+    return static_device(layout, "rppd", {"w": um(w), "l": um(l)}, f"rppd_w{w:g}_l{l:g}".replace(".", "p"))
+
+
+def ptap1(layout, w, l):
+    return static_device(layout, "ptap1", {"w": um(w), "l": um(l)}, f"ptap1_w{w:g}_l{l:g}".replace(".", "p"))

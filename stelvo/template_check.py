@@ -1,0 +1,368 @@
+"""Hold a built GDS and LEF to the slice template (docs/template.md).
+
+check_gds and check_lef return a list of problems; an empty list is a pass. A file that can't be read is a
+problem, never a pass. Usage: python3 -m stelvo.template_check FILE.gds|FILE.lef [...]
+"""
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+from stelvo import lef, spec, template
+
+TOL = 1e-6
+# A stack's first and last via lie within half the largest pitch of the box's sides, so that abutted slices
+# keep the pitch across the join.
+
+
+def um(value, dbu):
+    return value * dbu
+
+
+def to_dbu(value, dbu):
+    return round(value / dbu)
+
+
+def band_box(x0, y0, x1, y1, dbu):
+    return db.Region(db.Box(to_dbu(x0, dbu), to_dbu(y0, dbu), to_dbu(x1, dbu), to_dbu(y1, dbu)))
+
+
+def check_size(width, height, tpl):
+    problems = []
+    if abs(height - tpl.height) > TOL:
+        problems.append(f"height {height:.3f} um is not {tpl.height} um")
+    if not tpl.legal_width(width):
+        problems.append(f"width {width:.3f} um is not a multiple of {tpl.width_pitch} um")
+    return problems
+
+
+def check_inside(layout, cell, width, height):
+    box = cell.dbbox()
+    if box.left < -TOL or box.bottom < -TOL or box.right > width + TOL or box.top > height + TOL:
+        return [f"shapes reach {box}, outside the box (0,0;{width:.3f},{height:.3f})"]
+    return []
+
+
+def check_rails(layout, cell, tpl, width):
+    problems = []
+    dbu = layout.dbu
+    for net, (y0, y1) in (("VEE", tpl.vee_band()), ("VCC", tpl.vcc_band())):
+        want = band_box(0, y0, width, y1, dbu)
+        for layer in tpl.rail_layers:
+            missing = want - lef.layer_region(layout, cell, layer)
+            if not missing.is_empty():
+                problems.append(f"{net} rail on {layer} does not cover y {y0}..{y1} over the full width "
+                                f"(gap at {missing.bbox().to_dtype(dbu)})")
+        problems += check_stacks(layout, cell, tpl, width, net, y0, y1)
+    return problems
+
+
+def via_xs(layout, cell, via, band):
+    region = lef.layer_region(layout, cell, via) & band
+    return sorted({round(um(b.center().x, layout.dbu), 3) for b in region.each()
+                   for b in [b.bbox()]})
+
+
+def check_stacks(layout, cell, tpl, width, net, y0, y1):
+    """Via1..Via4 in the band, at most via_stack_pitch_max apart, with a stack near each side."""
+    problems = []
+    band = band_box(0, y0, width, y1, layout.dbu)
+    limit = tpl.via_stack_pitch_max
+    for via in ("Via1", "Via2", "Via3", "Via4"):
+        xs = via_xs(layout, cell, via, band)
+        if not xs:
+            problems.append(f"{net} rail has no {via}")
+            continue
+        gaps = [b - a for a, b in zip(xs, xs[1:])] + [xs[0] * 2, (width - xs[-1]) * 2]
+        if max(gaps) > limit + TOL:
+            problems.append(f"{net} rail {via} stacks are {max(gaps):.3f} um apart (at most {limit} um, "
+                            f"counting each side twice for abutment)")
+    return problems
+
+
+def check_vbias(layout, cell, tpl, width):
+    problems = []
+    dbu = layout.dbu
+    y0, y1 = tpl.vbias_band()
+    metal3 = lef.layer_region(layout, cell, tpl.vbias_layer)
+    missing = band_box(0, y0, width, y1, dbu) - metal3
+    if not missing.is_empty():
+        problems.append(f"VBIAS on {tpl.vbias_layer} does not cover y {y0}..{y1} over the full width")
+    k0, k1 = tpl.vbias_keepout
+    extra = (metal3 & band_box(0, k0, width, k1, dbu)) - band_box(0, y0, width, y1, dbu)
+    if not extra.is_empty():
+        problems.append(f"{tpl.vbias_layer} other than VBIAS in y {k0}..{k1} at {extra.bbox().to_dtype(dbu)}")
+    return problems
+
+
+def check_substrate_strip(layout, cell, tpl, width):
+    """A p+ Activ strip inside the VEE band, reaching within one width pitch of each side."""
+    dbu = layout.dbu
+    y0, y1 = tpl.vee_band()
+    tap = lef.layer_region(layout, cell, "Activ") & lef.layer_region(layout, cell, "pSD")
+    tap &= band_box(0, y0, width, y1, dbu)
+    if tap.is_empty():
+        return ["no ptap1 strip (Activ with pSD) under the VEE rail"]
+    box = tap.bbox().to_dtype(dbu)
+    if box.left > tpl.width_pitch + TOL or box.right < width - tpl.width_pitch - TOL:
+        return [f"ptap1 strip spans x {box.left:.3f}..{box.right:.3f}, not the full width {width:.3f}"]
+    return []
+
+
+def check_pins(layout, cell, tpl, cell_spec):
+    problems = []
+    shapes = lef.pin_shapes(layout, cell, "Metal4.pin", "Metal4.text")
+    signal_ports = [p for p in cell_spec["ports"] if cell_spec["pin_types"][p] in ("type1", "type2")]
+    tracks = {}
+    for port in signal_ports:
+        boxes = shapes.get(port, [])
+        if len(boxes) != 1:
+            problems.append(f"pin {port}: {len(boxes)} labelled Metal4 pin shapes, want 1")
+            continue
+        problems += check_pin_box(port, boxes[0], tpl)
+        tracks[port] = round((boxes[0][0] + boxes[0][2]) / 2 - tpl.pin_track_first, 3) / tpl.pin_track_pitch
+    for port in shapes:
+        if port not in signal_ports:
+            problems.append(f"Metal4 pin label {port} names no signal port of {cell.name}")
+    if len(tracks) == len(signal_ports):
+        problems += check_pin_order(tracks, cell_spec)
+    return problems
+
+
+def check_pin_box(port, box, tpl):
+    x0, y0, x1, y1 = box
+    problems = []
+    if abs((x1 - x0) - tpl.pin_width) > TOL or abs((y1 - y0) - tpl.pin_height) > TOL:
+        problems.append(f"pin {port} is {x1 - x0:.3f} x {y1 - y0:.3f} um, "
+                        f"not {tpl.pin_width} x {tpl.pin_height} um")
+    if abs((y0 + y1) / 2 - tpl.height / 2) > TOL:
+        problems.append(f"pin {port} is centred at y {(y0 + y1) / 2:.3f}, not H/2 = {tpl.height / 2:.3f}")
+    track = ((x0 + x1) / 2 - tpl.pin_track_first) / tpl.pin_track_pitch
+    if abs(track - round(track)) > TOL or round(track) < 0:
+        problems.append(f"pin {port} at x {(x0 + x1) / 2:.3f} is off the tracks x = "
+                        f"{tpl.pin_track_first} + {tpl.pin_track_pitch} k")
+    return problems
+
+
+def check_pin_order(tracks, cell_spec):
+    """Inputs left of outputs; a pair X, X_N on adjacent tracks, X left."""
+    problems = []
+    inputs = [tracks[p] for p in cell_spec["inputs"] if p in tracks]
+    outputs = [tracks[p] for p in cell_spec["outputs"] if p in tracks]
+    if inputs and outputs and max(inputs) > min(outputs):
+        problems.append("an input pin lies right of an output pin")
+    for port, track in tracks.items():
+        partner = port + "_N"
+        if partner in tracks and abs(tracks[partner] - track - 1) > TOL:
+            problems.append(f"pins {port} and {partner} are not on adjacent tracks, {port} left")
+    return problems
+
+
+def check_metal4(layout, cell, tpl, width):
+    """Metal4 holds only the signal pins and the rail pads between the tracks."""
+    dbu = layout.dbu
+    metal4 = lef.layer_region(layout, cell, tpl.pin_layer)
+    pins = lef.layer_region(layout, cell, "Metal4.pin")
+    rails = band_box(0, 0, width, tpl.rail_band, dbu) + band_box(0, tpl.height - tpl.rail_band, width,
+                                                                 tpl.height, dbu)
+    problems = []
+    stray = metal4 - pins - rails
+    if not stray.is_empty():
+        problems.append(f"Metal4 outside the pins and rail bands at {stray.bbox().to_dtype(dbu)}")
+    for box in (metal4 & rails).each():
+        x = um(box.bbox().center().x, dbu)
+        k = x / tpl.rail_pad_pitch
+        if abs(k - round(k)) > TOL:
+            problems.append(f"Metal4 rail pad at x {x:.3f} is not between the pin tracks (x = 0.96 k)")
+    return problems
+
+
+def read_gds(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise template_error(f"{path}: missing file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise template_error(f"{path}: unreadable GDS: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise template_error(f"{path}: {len(tops)} top cells, want 1")
+    return layout, tops[0]
+
+
+def template_error(message):
+    return lef.LefError(message)
+
+
+def check_gds(path, data=None):
+    data = data or spec.load()
+    tpl = template.load()
+    try:
+        layout, cell = read_gds(path)
+        cell_spec = spec.cell(data, cell.name)
+        width, height = lef.read_box(layout, cell)
+    except (lef.LefError, spec.SpecError) as error:
+        return [str(error)]
+    problems = check_size(width, height, tpl)
+    problems += check_inside(layout, cell, width, height)
+    problems += check_rails(layout, cell, tpl, width)
+    problems += check_vbias(layout, cell, tpl, width)
+    problems += check_substrate_strip(layout, cell, tpl, width)
+    problems += check_pins(layout, cell, tpl, cell_spec)
+    problems += check_metal4(layout, cell, tpl, width)
+    return [f"{pathlib.Path(path).name}: {p}" for p in problems]
+
+
+# A small reader for the LEF that stelvo/lef.py writes: MACRO, CLASS, SIZE, PIN (DIRECTION, LAYER, RECT), OBS.
+LEF_LINE = re.compile(r"^\s*(MACRO|CLASS|SIZE|PIN|DIRECTION|USE|SHAPE|PORT|LAYER|RECT|OBS|END|ORIGIN|FOREIGN|"
+                      r"SYMMETRY|VERSION|BUSBITCHARS|DIVIDERCHAR)\b(.*?);?\s*$")
+
+
+def parse_lef(text):
+    macro = {"pins": {}, "obs": {}}
+    pin = None
+    section = None
+    layer = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        match = LEF_LINE.match(line)
+        if not match:
+            raise lef.LefError(f"LEF line {number} not understood: {raw.strip()}")
+        key, rest = match.group(1), match.group(2).strip().rstrip(";").strip()
+        if key == "MACRO":
+            macro["name"] = rest
+        elif key == "CLASS":
+            macro["class"] = rest
+        elif key == "SIZE":
+            parts = rest.split()
+            if len(parts) != 3 or parts[1] != "BY":
+                raise lef.LefError(f"LEF line {number}: garbled SIZE")
+            macro["size"] = (float(parts[0]), float(parts[2]))
+        elif key == "PIN":
+            pin = {"name": rest, "layers": {}}
+            macro["pins"][rest] = pin
+            section = "pin"
+        elif key == "DIRECTION" and pin is not None:
+            pin["direction"] = rest
+        elif key == "USE" and pin is not None:
+            pin["use"] = rest
+        elif key == "OBS":
+            section = "obs"
+        elif key == "LAYER":
+            layer = rest
+            target = pin["layers"] if section == "pin" else macro["obs"]
+            target.setdefault(layer, [])
+        elif key == "RECT":
+            values = [float(v) for v in rest.split()]
+            if len(values) != 4 or layer is None:
+                raise lef.LefError(f"LEF line {number}: garbled RECT")
+            target = pin["layers"] if section == "pin" else macro["obs"]
+            target[layer].append(tuple(values))
+        elif key == "END" and section == "pin" and pin is not None and rest == pin["name"]:
+            pin, section, layer = None, None, None
+    if "name" not in macro or "size" not in macro:
+        raise lef.LefError("LEF has no MACRO or no SIZE")
+    return macro
+
+
+def covers(rects, box):
+    region = db.Region()
+    for r in rects:
+        region.insert(db.DBox(*r).to_itype(0.001))
+    want = db.Region(db.DBox(*box).to_itype(0.001))
+    return (want - region).is_empty()
+
+
+def check_lef(path, data=None, gds_path=None):
+    data = data or spec.load()
+    tpl = template.load()
+    path = pathlib.Path(path)
+    if not path.exists():
+        return [f"{path}: missing file"]
+    try:
+        macro = parse_lef(path.read_text())
+        cell_spec = spec.cell(data, macro["name"])
+    except (lef.LefError, spec.SpecError, ValueError) as error:
+        return [f"{path.name}: {error}"]
+    width, height = macro["size"]
+    problems = []
+    if macro.get("class") != "BLOCK":
+        problems.append(f"CLASS is {macro.get('class')}, not BLOCK")
+    problems += check_size(width, height, tpl)
+    problems += check_lef_pins(macro, cell_spec, tpl, width)
+    for layer in tpl.obs_layers:
+        if not covers(macro["obs"].get(layer, []), (0, 0, width, height)):
+            problems.append(f"OBS on {layer} does not cover the whole box")
+    if gds_path is not None:
+        problems += check_lef_against_gds(macro, gds_path, tpl)
+    return [f"{path.name}: {p}" for p in problems]
+
+
+def check_lef_pins(macro, cell_spec, tpl, width):
+    problems = []
+    for port in cell_spec["ports"]:
+        pin = macro["pins"].get(port)
+        if pin is None:
+            problems.append(f"no PIN {port}")
+            continue
+        pin_type = cell_spec["pin_types"][port]
+        want = "OUTPUT" if port in cell_spec["outputs"] else lef.DIRECTIONS[pin_type]
+        if pin.get("direction") != want:
+            problems.append(f"PIN {port} DIRECTION {pin.get('direction')}, want {want}")
+        if pin_type == "supply":
+            band = tpl.vee_band() if port == "VEE" else tpl.vcc_band()
+            if not covers(pin["layers"].get(tpl.rail_pin_layer, []), (0, band[0], width, band[1])):
+                problems.append(f"PIN {port} does not cover its rail band on {tpl.rail_pin_layer}")
+            if not pin["layers"].get(tpl.rail_pad_layer):
+                problems.append(f"PIN {port} shows no {tpl.rail_pad_layer} rail pads")
+        elif pin_type in ("type1", "type2"):
+            rects = pin["layers"].get(tpl.pin_layer, [])
+            if len(rects) != 1:
+                problems.append(f"PIN {port} has {len(rects)} {tpl.pin_layer} rects, want 1")
+            else:
+                problems += check_pin_box(port, rects[0], tpl)
+    return problems
+
+
+def check_lef_against_gds(macro, gds_path, tpl):
+    """Every Metal4 shape of the GDS is a pin shape of the LEF (second review, case 2)."""
+    layout, cell = read_gds(gds_path)
+    dbu = layout.dbu
+    lef_metal4 = [r for pin in macro["pins"].values() for r in pin["layers"].get(tpl.pin_layer, [])]
+    problems = []
+    width, height = lef.read_box(layout, cell)
+    if abs(width - macro["size"][0]) > TOL or abs(height - macro["size"][1]) > TOL:
+        problems.append(f"SIZE {macro['size']} differs from the GDS box ({width:.3f}, {height:.3f})")
+    for box in lef.layer_region(layout, cell, tpl.pin_layer).each():
+        b = box.bbox().to_dtype(dbu)
+        if not covers(lef_metal4, (b.left, b.bottom, b.right, b.top)):
+            problems.append(f"GDS Metal4 at {b} is in no LEF pin")
+    return problems
+
+
+def main(argv=None):
+    paths = argv if argv is not None else sys.argv[1:]
+    if not paths:
+        print("template_check: give GDS or LEF files", file=sys.stderr)
+        return 2
+    problems = []
+    for path in paths:
+        if path.endswith(".gds"):
+            problems += check_gds(path)
+        elif path.endswith(".lef"):
+            problems += check_lef(path)
+        else:
+            problems.append(f"{path}: neither .gds nor .lef")
+    for problem in problems:
+        print(problem)
+    print(f"template_check: {len(paths)} files, {len(problems)} problems")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

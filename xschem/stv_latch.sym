@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -70 100 -70 {}
+L 4 -100 70 100 70 {}
+L 4 -100 -70 -100 70 {}
+L 4 100 -70 100 70 {}
+L 4 -120 -50 -100 -50 {}
+T {D} -95 -56 0 0 0.2 0.2 {}
+L 4 -120 -30 -100 -30 {}
+T {D_N} -95 -36 0 0 0.2 0.2 {}
+L 4 -120 -10 -100 -10 {}
+T {CK} -95 -16 0 0 0.2 0.2 {}
+L 4 -120 10 -100 10 {}
+T {CK_N} -95 4 0 0 0.2 0.2 {}
+L 4 -120 30 -100 30 {}
+T {VBIAS} -95 24 0 0 0.2 0.2 {}
+L 4 100 -50 120 -50 {}
+T {Q} 95 -56 0 1 0.2 0.2 {}
+L 4 100 -30 120 -30 {}
+T {Q_N} 95 -36 0 1 0.2 0.2 {}
+L 4 0 -90 0 -70 {}
+T {VCC} 5 -68 0 0 0.2 0.2 {}
+L 4 0 70 0 90 {}
+T {VEE} 5 54 0 0 0.2 0.2 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=D dir=in sim_pinnumber=1}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=D_N dir=in sim_pinnumber=2}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=CK dir=in sim_pinnumber=3}
+B 5 -122.5 7.5 -117.5 12.5 {name=CK_N dir=in sim_pinnumber=4}
+B 5 117.5 -52.5 122.5 -47.5 {name=Q dir=out sim_pinnumber=5}
+B 5 117.5 -32.5 122.5 -27.5 {name=Q_N dir=out sim_pinnumber=6}
+B 5 -2.5 -92.5 2.5 -87.5 {name=VCC dir=inout sim_pinnumber=7}
+B 5 -2.5 87.5 2.5 92.5 {name=VEE dir=inout sim_pinnumber=8}
+B 5 -122.5 27.5 -117.5 32.5 {name=VBIAS dir=in sim_pinnumber=9}
+T {@symname} -95 75 0 0 0.25 0.25 {}
+T {@name} -95 -95 0 0 0.25 0.25 {}
+T {latch, transparent while CK low} -95 95 0 0 0.15 0.15 {layer=13}

@@ -1,0 +1,58 @@
+# Stelvo
+
+Stelvo is a library of multi-GHz current-mode bipolar cells for IHP SG13G2, built with npn13G2. It ports the
+circuits of "Low Voltage Techniques for High Speed Digital Bipolar Circuits" (Razavi, Ota, Swartz): the
+clock-steered 2:1 MUX and latch, two XORs, an emitter-follower line driver with a level shifter, and what is
+built from them. The cells run from VCC - VEE = 1.50 V (1.35 to 1.65 V) with a 400 mV single-ended swing that
+holds from -40 to 125 C.
+
+Each cell is a slice of one height (26.46 um, docs/template.md) with an xschem schematic, a generated layout, a
+LEF abstract, and later Liberty, Verilog and a datasheet. The plan is in the architecture notes shared with the
+project; the project's review table is docs/review.md.
+
+## Cells in this release
+
+| cell | what | status |
+|---|---|---|
+| stv_latch | clock-steered latch, transparent while CK low | schematic, layout, LEF |
+| stv_mux2 | Y = S ? B : A, clock-steered pairs | schematic, layout, LEF |
+
+Everything else of the plan stands in signoff/pending with its reason.
+
+## Tools
+
+- `signoff`, the project's sign-off command (on the machine's PATH). Only a run whose last line is
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in signoff/pending.
+- The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2): its models, xschem symbols and KLayout PCells.
+- xschem (schematics and netlists), ngspice 45, KLayout with its Python module, Magic and Netgen (inside
+  signoff), GNU make.
+- Python 3.11 with klayout, numpy, scipy, matplotlib, pytest and jinja2 (pyproject.toml). All are served by
+  PyPI here; none was replaced.
+
+## Use
+
+After a fresh clone:
+
+    make          # builds the library: netlists, layouts, LEF in build/
+    make check    # runs the tests (pytest) and the sign-off, prints signoff/pending; fails on SIGNOFF FAIL
+
+Other targets: `make netlists`, `make layout`, `make lef`, `make lef-commit` (copies build/lef over lef/),
+`make extract` (`signoff extract`), `make signoff`, `make cold` (the slow-cold corner, ss, 1.35 V, -40 C,
+outside CI), `make test`.
+
+`.ci/run` installs what the project uses and runs `make check` with an empty HOME.
+
+## Layout of the repository
+
+- spec/electrical.toml: every number of the electrical specification and the slice template.
+- stelvo/: spec reader, template and its checks, layout generators (one per cell), LEF writer, netlist export.
+- xschem/: schematics and symbols, the source of truth for every netlist.
+- signoff/: the locked specification and limits, the project's configurations and the pending list.
+- lef/: committed LEF abstracts, written by stelvo/lef.py (`make lef-commit`).
+- tests/: pytest; tests/cases/ holds the project's own test inputs.
+- docs/: template, review table, datasheets.
+
+## Release
+
+A release needs an empty signoff/pending, `signoff run signoff/stelvo.toml --release` ending in
+SIGNOFF PASS, and `make cold` ending in SIGNOFF PASS on the same commit (second review, case 3).
