@@ -39,7 +39,7 @@ cold:
 check: all
 	$(PYTHON) -m pytest -q
 	@echo "== signoff/pending"; cat signoff/pending
-	$(MAKE) signoff
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
