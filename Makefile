@@ -1,10 +1,10 @@
 SHELL := /bin/bash
 # Stelvo: `make` builds the library views; `make check` runs the tests and the sign-off.
 PYTHON ?= python3
-CELLS := stv_latch stv_mux2
+CELLS := stv_latch stv_mux2 stv_bias
 SIGNOFF_LOG := build/signoff/stelvo.out
 
-.PHONY: all netlists layout lef lef-commit extract test signoff cold check clean
+.PHONY: all netlists layout lef lef-commit extract test signoff cold check clean datasheets
 
 all: netlists layout lef
 
@@ -43,3 +43,7 @@ check: all
 
 clean:
 	rm -rf build
+
+# Needs both runs in build/signoff: `make signoff` and `make cold`.
+datasheets:
+	$(PYTHON) -m stelvo.datasheet --run stelvo="make signoff" --run stelvo_cold="make cold" stv_latch stv_mux2

@@ -18,14 +18,13 @@ passes.
 """
 import argparse
 import dataclasses
-import os
 import pathlib
 import re
 import subprocess
 import sys
 import tempfile
 
-from stelvo import spec
+from stelvo import ngspice, spec
 
 # 60 mV: wide enough for what is right at tt, narrow enough for what is wrong. The spec's swing band is
 # 0.40 V +- 40 mV (levels.swing_min_v, swing_max_v), and the tt levels sit a few mV off the nominal (the tail
@@ -41,8 +40,7 @@ SAMPLE_AT = 0.9     # fraction of the phase at which the outputs are read
 STEP_S = 10e-12
 NGSPICE_TIMEOUT_S = 120
 
-MODELS = ("cornerMOSlv.lib mos_tt", "cornerHBT.lib hbt_typ", "cornerRES.lib res_typ")
-TEMPERATURE_C = 27
+CORNER = ngspice.CORNERS["tt"]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -92,13 +90,6 @@ def swapped(table):
             for r in table]
 
 
-def kit_dir():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FunctionCheckError("PDK_ROOT is not set: the models are under $PDK_ROOT/ihp-sg13g2")
-    return pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-
 def level(data, cell, pin, value):
     pin_type = spec.cell(data, cell)["pin_types"][pin]
     if pin_type not in ("type1", "type2"):
@@ -117,16 +108,22 @@ def measure_name(index, pin):
     return f"r{index}_{pin.lower()}"
 
 
+def model_lines_or_fail(corner):
+    try:
+        return ngspice.model_lines(corner)
+    except ngspice.NgspiceSetupError as error:
+        raise FunctionCheckError(str(error)) from None
+
+
 def deck(cell, netlist, table, data):
     """The ngspice deck for one cell and table."""
     cell_spec = spec.cell(data, cell)
     vcc = data["supply"]["vcc_nom_v"]
     vee = data["supply"]["vee_v"]
     tail = data["devices"]["tail_nmos"]
-    models = kit_dir() / "models"
-    lines = [f"* function check of {cell} at tt, {TEMPERATURE_C} C, VCC = {vcc} V (stelvo/function_check.py)"]
-    lines += [f".lib {models / m.split()[0]} {m.split()[1]}" for m in MODELS]
-    lines += [f".include {pathlib.Path(netlist).resolve()}", f".temp {TEMPERATURE_C}",
+    lines = [f"* function check of {cell} at tt, {CORNER.temp_c} C, VCC = {vcc} V (stelvo/function_check.py)"]
+    lines += model_lines_or_fail(CORNER)
+    lines += [f".include {pathlib.Path(netlist).resolve()}", f".temp {CORNER.temp_c}",
               f"VCC VCC 0 {vcc}", f"VEE VEE 0 {vee}",
               f"IBIAS VCC VBIAS {data['current']['tail_ua']}u",
               f"XMBIAS VBIAS VBIAS VEE VEE sg13_lv_nmos w={tail['w_um']}u l={tail['l_um']}u ng={tail['ng']} m=1"]
@@ -186,13 +183,11 @@ def run(cell, netlist, table, workdir, data=None):
     text = deck(cell, netlist, table, data)
     folder = pathlib.Path(tempfile.mkdtemp(prefix=f"{cell}-", dir=workdir))
     (folder / "deck.cir").write_text(text)
-    # ngspice reads .spiceinit from its working folder: the kit's (its OSDI models, by $PDK_ROOT/$PDK), then one
-    # thread a run.
-    kit_init = kit_dir() / ".spiceinit"
-    if not kit_init.is_file():
-        raise FunctionCheckError(f"no {kit_init}")
-    (folder / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        ngspice.prepare_folder(folder)
+    except ngspice.NgspiceSetupError as error:
+        raise FunctionCheckError(str(error)) from None
+    env = ngspice.environment()
     try:
         done = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "deck.cir"], cwd=folder, env=env,
                               capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S, stdin=subprocess.DEVNULL)

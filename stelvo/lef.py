@@ -119,7 +119,8 @@ def collect_pins(layout, cell, cell_spec, tpl, width):
         elif pin_type == "bias":
             if not bias.get(port):
                 raise LefError(f"{cell.name}: no Metal3 pin shape labelled {port}")
-            pins.append((port, "INPUT", "ANALOG", [(tpl.vbias_layer, bias[port])]))
+            direction = "OUTPUT" if port in cell_spec["outputs"] else "INPUT"
+            pins.append((port, direction, "ANALOG", [(tpl.vbias_layer, bias[port])]))
         else:
             if not signal.get(port):
                 raise LefError(f"{cell.name}: no Metal4 pin shape labelled {port}")

@@ -79,3 +79,9 @@ def test_missing_boundary_fails():
     cell = layout.create_cell("probe")
     with pytest.raises(generate.GenerateError, match="prBoundary"):
         generate.check_cell(cell, template.load())
+
+
+def test_bias_written_and_held_to_the_template(tmp_path):
+    result = run_generate("--out", str(tmp_path), "stv_bias")
+    assert result.returncode == 0, result.stderr
+    assert template_check.check_gds(tmp_path / "stv_bias.gds") == []

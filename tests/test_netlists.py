@@ -227,3 +227,25 @@ def test_command_line_writes_both_forms(tmp_path):
     assert sorted(p.name for p in out.iterdir()) == [
         "stv_latch.lvs.spice", "stv_latch.spice", "stv_mux2.lvs.spice", "stv_mux2.spice"]
     assert (home / ".xschem").is_dir()
+
+
+# stv_bias: each instance and the spec key of its size ([devices.bias]).
+BIAS_SIZES = {
+    "MP1": "pmos_src", "MP2": "pmos_src", "MP3": "pmos_out", "MOA": "ota_in", "MOB": "ota_in",
+    "MOL1": "ota_load", "MOL2": "ota_load", "MOT": "ota_tail", "MREF": "replica",
+    "MSU1": "startup_pull_up", "MSU2": "startup_sense", "MSU3": "startup_kick",
+    "RA": "r_a", "RB": "r_b", "R2": "r_2",
+}
+
+
+def test_bias_sizes_follow_the_spec(built):
+    devices = netlists.instances(built("stv_bias")["sim"])
+    sizes = DATA["devices"]["bias"]
+    assert set(devices) == set(BIAS_SIZES) | {"QA", "QB"}
+    assert int(devices["QA"][2]["Nx"]) == sizes["npn_a_nx"]
+    assert int(devices["QB"][2]["Nx"]) == sizes["npn_b_nx"]
+    for name, key in BIAS_SIZES.items():
+        params, size = devices[name][2], sizes[key]
+        assert (si(params["w"]), si(params["l"])) == pytest.approx((size["w_um"] * 1e-6, size["l_um"] * 1e-6)), name
+        if "ng" in size:
+            assert int(params["ng"]) == size["ng"], name

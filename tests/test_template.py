@@ -8,7 +8,7 @@ import pathlib
 
 import pytest
 
-from stelvo import lef, template, template_check
+from stelvo import lef, template_check
 from tests import slice_fixture
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

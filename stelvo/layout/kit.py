@@ -69,3 +69,12 @@ def rppd(layout, w, l):
 
 def ptap1(layout, w, l):
     return static_device(layout, "ptap1", {"w": um(w), "l": um(l)}, f"ptap1_w{w:g}_l{l:g}".replace(".", "p"))
+
+
+def pmos(layout, w, l, ng):
+    params = {"model": "sg13_lv_pmos", "w": um(w), "l": um(l), "ng": ng}
+    return static_device(layout, "pmos", params, f"sg13_lv_pmos_w{w:g}_l{l:g}_ng{ng}".replace(".", "p"))
+
+
+def ntap1(layout, w, l):
+    return static_device(layout, "ntap1", {"w": um(w), "l": um(l)}, f"ntap1_w{w:g}_l{l:g}".replace(".", "p"))

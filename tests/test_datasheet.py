@@ -1,0 +1,61 @@
+"""The datasheet writer: it reads signoff's values.csv, shows the least and greatest value per corner and
+supply, takes the kit cell's area from the kit's LEF, and fails on a missing or garbled input."""
+import pathlib
+
+import pytest
+
+from stelvo import datasheet
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_values_are_grouped_by_corner_and_supply():
+    values = datasheet.read_values(CASES / "values_good.csv")
+    assert values["latch_swing"][("tt", 1.35)] == [386.9, 380.1]
+    assert values["latch_swing"][("ss", 1.5)] == [391.0]
+
+
+@pytest.mark.parametrize("values", [[380.1, 386.9], [386.9, 380.1]])
+def test_span_gives_least_then_greatest_in_either_order(values):
+    assert datasheet.span(values) == "380.1 to 386.9"
+
+
+def test_garbled_value_fails_and_names_the_line():
+    with pytest.raises(datasheet.DatasheetError, match="values_garbled.csv:2: garbled value"):
+        datasheet.read_values(CASES / "values_garbled.csv")
+
+
+def test_garbled_where_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nlatch_swing,tt at 1.35,386.9,mV,extracted\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled where"):
+        datasheet.read_values(path)
+
+
+def test_missing_file_and_wrong_columns_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing file"):
+        datasheet.read_values(tmp_path / "none.csv")
+    path = tmp_path / "values.csv"
+    path.write_text("name,value\nx,1\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a values.csv"):
+        datasheet.read_values(path)
+
+
+def test_a_row_with_no_values_fails():
+    values = datasheet.read_values(CASES / "values_good.csv")
+    with pytest.raises(datasheet.DatasheetError, match="row latch_current has no values"):
+        datasheet.row_lines("latch_current", {"min": 640, "max": 960}, values, "stelvo")
+
+
+def test_kit_areas_against_the_issue():
+    # The issue "Use case 1, first cells" gives 30.84 um2 and 18.14 um2 for the kit cells.
+    assert datasheet.kit_area("sg13g2_dlhq_1") == pytest.approx(30.84, abs=0.01)
+    assert datasheet.kit_area("sg13g2_mux2_1") == pytest.approx(18.14, abs=0.01)
+    with pytest.raises(datasheet.DatasheetError, match="no SIZE of nokit_cell"):
+        datasheet.kit_area("nokit_cell")
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 360, "max": 440}) == "360 to 440"
+    assert datasheet.limit_text({"min": 200}) == ">= 200"
+    assert datasheet.limit_text({"max": 1.3, "stretch": True}) == "<= 1.3 (reported)"

@@ -16,6 +16,7 @@ project; the project's review table is docs/review.md.
 |---|---|---|
 | stv_latch | clock-steered latch, transparent while CK low | schematic, layout, LEF |
 | stv_mux2 | Y = S ? B : A, clock-steered pairs | schematic, layout, LEF |
+| stv_bias | VBIAS for every tail; I_T * R_L held constant, self-starting (docs/stv_bias.md) | schematic, layout, LEF |
 
 Everything else of the plan stands in signoff/pending with its reason.
 
@@ -38,19 +39,23 @@ After a fresh clone:
 
 Other targets: `make netlists`, `make layout`, `make lef`, `make lef-commit` (copies build/lef over lef/),
 `make extract` (`signoff extract`), `make signoff`, `make cold` (the slow-cold corner, ss, 1.35 V, -40 C,
-outside CI), `make test`.
+outside CI), `make datasheets` (after `make signoff` and `make cold`), `make test`.
 
 `.ci/run` installs what the project uses and runs `make check` with an empty HOME.
 
 ## Layout of the repository
 
 - spec/electrical.toml: every number of the electrical specification and the slice template.
-- stelvo/: spec reader, template and its checks, layout generators (one per cell), LEF writer, netlist export.
+- stelvo/: spec reader, template and its checks, layout generators (one per cell), LEF writer, netlist export,
+  a small bench runner (stelvo/benchrun.py) and the datasheet writer.
+- benches/: the signoff benches (plain ngspice decks that print `name = value`): bias_ref, latch_levels,
+  mux2_levels, bias_startup, vee_sense. benches/dev/ holds the design decks of stv_bias.
 - xschem/: schematics and symbols, the source of truth for every netlist.
 - signoff/: the locked specification and limits, the project's configurations and the pending list.
 - lef/: committed LEF abstracts, written by stelvo/lef.py (`make lef-commit`).
 - tests/: pytest; tests/cases/ holds the project's own test inputs.
-- docs/: template, review table, datasheets.
+- docs/: template, review table, datasheets, the stv_bias design note.
+- signoff/stelvo.cells.toml: the cells, benches and project rows that both configurations share.
 
 ## Release
 
