@@ -20,6 +20,15 @@ def test_span_gives_least_then_greatest_in_either_order(values):
     assert datasheet.span(values) == "380.1 to 386.9"
 
 
+def test_row_lines_show_each_supply_and_skip_shown_corners():
+    values = datasheet.read_values(CASES / "values_good.csv")
+    row = {"unit": "mV", "min": 360, "max": 440}
+    lines = datasheet.row_lines("latch_swing", row, values, "stelvo", [1.35, 1.5])
+    assert lines == ["| latch_swing | mV | 360 to 440 | ss | - | 391 | stelvo |",
+                     "| latch_swing | mV | 360 to 440 | tt | 380.1 to 386.9 | - | stelvo |"]
+    assert len(datasheet.row_lines("latch_swing", row, values, "cold", [1.35, 1.5], {"tt"})) == 1
+
+
 def test_garbled_value_fails_and_names_the_line():
     with pytest.raises(datasheet.DatasheetError, match="values_garbled.csv:2: garbled value"):
         datasheet.read_values(CASES / "values_garbled.csv")
@@ -44,7 +53,7 @@ def test_missing_file_and_wrong_columns_fail(tmp_path):
 def test_a_row_with_no_values_fails():
     values = datasheet.read_values(CASES / "values_good.csv")
     with pytest.raises(datasheet.DatasheetError, match="row latch_current has no values"):
-        datasheet.row_lines("latch_current", {"min": 640, "max": 960}, values, "stelvo")
+        datasheet.row_lines("latch_current", {"min": 640, "max": 960}, values, "stelvo", [1.35])
 
 
 def test_kit_areas_against_the_issue():
@@ -59,3 +68,12 @@ def test_limit_text():
     assert datasheet.limit_text({"min": 360, "max": 440}) == "360 to 440"
     assert datasheet.limit_text({"min": 200}) == ">= 200"
     assert datasheet.limit_text({"max": 1.3, "stretch": True}) == "<= 1.3 (reported)"
+
+
+def test_pending_model_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("stelvo*:liberty   no Liberty yet\nbrief:stv_tie   not built\nstelvo*:arcs  no Liberty yet\n")
+    assert datasheet.pending_model_rows(path) == [["stelvo*:liberty", "no Liberty yet"],
+                                                  ["stelvo*:arcs", "no Liberty yet"]]
+    with pytest.raises(datasheet.DatasheetError, match="missing file"):
+        datasheet.pending_model_rows(tmp_path / "none")
