@@ -20,7 +20,6 @@ import tomllib
 from stelvo import spec
 
 ROOT = spec.ROOT
-KIT_LEF = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 # The rows each cell's datasheet shows (locked names in signoff/stelvo.spec.toml and the project's rows).
 CELL_ROWS = {
     "stv_latch": ["latch_swing", "latch_current", "latch_tail_node"],
@@ -101,8 +100,15 @@ def row_lines(name, row, measured, run_label, vdds, skip_corners=()):
     return lines
 
 
-def kit_area(cell_name, lef_path=KIT_LEF):
-    text = pathlib.Path(lef_path).read_text()
+def kit_lef():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set: the kit's LEF is under $PDK_ROOT/ihp-sg13g2")
+    return pathlib.Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+
+def kit_area(cell_name, lef_path=None):
+    text = pathlib.Path(lef_path or kit_lef()).read_text()
     match = re.search(rf"MACRO {re.escape(cell_name)}\s.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)
     if not match:
         raise DatasheetError(f"no SIZE of {cell_name} in {lef_path}")

@@ -8,8 +8,6 @@ import sys
 
 import klayout.db as db
 
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_PYTHON = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 LIBRARY = "SG13_dev"
 
 
@@ -17,12 +15,20 @@ class KitError(Exception):
     pass
 
 
+def kit_python_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: the PCells are under $PDK_ROOT/ihp-sg13g2")
+    return pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+
+
 def load_library():
     """The SG13_dev library; fails with the path it looked in."""
     library = db.Library.library_by_name(LIBRARY)
     if library is not None:
         return library
-    for path in (KIT_PYTHON, KIT_PYTHON / "pycell4klayout-api" / "source" / "python"):
+    kit_python = kit_python_dir()
+    for path in (kit_python, kit_python / "pycell4klayout-api" / "source" / "python"):
         if not path.is_dir():
             raise KitError(f"kit PCells not found: missing folder {path}")
         if str(path) not in sys.path:
@@ -30,7 +36,7 @@ def load_library():
     import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
-        raise KitError(f"library {LIBRARY} did not register from {KIT_PYTHON}")
+        raise KitError(f"library {LIBRARY} did not register from {kit_python}")
     return library
 
 
