@@ -2,11 +2,14 @@ SHELL := /bin/bash
 # Stelvo: `make` builds the library views; `make check` runs the tests and the sign-off.
 PYTHON ?= python3
 CELLS := stv_latch stv_mux2 stv_bias
+# The cells with logic, which have Liberty and Verilog (stv_bias has a bench instead).
+LOGIC_CELLS := stv_latch stv_mux2
+CHAR_WORKERS ?= $(shell nproc)
 SIGNOFF_LOG := build/signoff/stelvo.out
 
-.PHONY: all netlists layout lef lef-commit extract test signoff cold check clean datasheets
+.PHONY: all netlists layout lef lef-commit extract char char-cold char-commit test signoff cold check clean datasheets
 
-all: netlists layout lef
+all: netlists layout lef char
 
 netlists:
 	$(PYTHON) -m stelvo.netlists --out build/netlist $(CELLS)
@@ -24,6 +27,25 @@ lef-commit: lef
 extract: netlists layout
 	signoff extract signoff/stelvo.toml
 
+# Characterises the extracted netlists (make extract) at tt and ss and writes build/lib and build/verilog;
+# prints the ngspice runs per cell and corner.
+char: extract
+	$(PYTHON) -m stelvo.char --workers $(CHAR_WORKERS) --cells $(LOGIC_CELLS) --corners tt ss
+	$(PYTHON) -m stelvo.liberty --cells $(LOGIC_CELLS) --corners tt ss
+	$(PYTHON) -m stelvo.verilog --lib build/lib/stelvo_tt_1p50V_27C.lib $(LOGIC_CELLS)
+
+# The slow-cold corner's Liberty (ss, wcs, 1.35 V, -40 C), for `make cold`; outside CI.
+char-cold: extract
+	$(PYTHON) -m stelvo.char --workers $(CHAR_WORKERS) --cells $(LOGIC_CELLS) --corners ss_cold
+	$(PYTHON) -m stelvo.liberty --cells $(LOGIC_CELLS) --corners ss_cold
+
+# Copies the rebuilt Liberty and Verilog over the committed views; signoff's rebuilt check compares them.
+# Run `make char-cold` first to commit the cold Liberty too.
+char-commit: char
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -32,7 +54,7 @@ signoff:
 	signoff run signoff/stelvo.toml 2>&1 | tee $(SIGNOFF_LOG); exit $${PIPESTATUS[0]}
 
 # The slow-cold corner (ss, wcs, 1.35 V, -40 C), outside CI (signoff/stelvo_cold.limits.toml).
-cold:
+cold: char-cold
 	mkdir -p build/signoff
 	signoff run signoff/stelvo_cold.toml 2>&1 | tee build/signoff/stelvo_cold.out; exit $${PIPESTATUS[0]}
 

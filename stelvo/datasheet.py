@@ -17,7 +17,7 @@ import subprocess
 import sys
 import tomllib
 
-from stelvo import spec
+from stelvo import libparse, libtiming, spec
 
 ROOT = spec.ROOT
 # The rows each cell's datasheet shows (locked names in signoff/stelvo.spec.toml and the project's rows).
@@ -27,6 +27,23 @@ CELL_ROWS = {
 }
 SHARED_ROWS = ["bias_tail", "bias_startup_vbias", "bias_startup_tail", "vee_sensitivity"]
 KIT_BESIDE = {"stv_latch": "sg13g2_dlhq_1", "stv_mux2": "sg13g2_mux2_1"}
+# Delay arcs (our pin, our related pin, the kit cell's pin, its related pin) and constraints (our pin, related,
+# timing type, then the kit's) shown beside the kit cell.
+ARCS = {
+    "stv_latch": [("Q", "D", "Q", "D"), ("Q", "CK", "Q", "GATE")],
+    "stv_mux2": [("Y", "A", "X", "A0"), ("Y", "B", "X", "A1"), ("Y", "S", "X", "S")],
+}
+CONSTRAINTS = {
+    "stv_latch": [("D", "CK", "setup_rising", "D", "GATE", "setup_falling"),
+                  ("D", "CK", "hold_rising", "D", "GATE", "hold_falling")],
+    "stv_mux2": [],
+}
+# The kit's Liberty at the supply of each of our corners (1.50 V typical, 1.35 V slow); the kit has none at
+# 1.35 V and -40 C, so ss_cold stands alone.
+KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p50V_25C.lib", "ss": "sg13g2_stdcell_slow_1p35V_125C.lib"}
+# The comparison point of the issue "Use case 1, models": 50 ps input slew, 10 fF load.
+SLEW_NS = 0.05
+LOAD_PF = 0.01
 WHERE = re.compile(r"^(?P<corner>\S+) vdd=(?P<vdd>[0-9.]+)$")
 
 
@@ -152,13 +169,65 @@ def datasheet(cell, runs, rows, data, commit):
     lines += ["", "## Area", "", "| cell | area (um2) | source |", "|---|---|---|",
               f"| {cell} | {area:.2f} | signoff figure {cell}.area_um2 |",
               f"| {kit} | {kit_area(kit):.2f} | the kit's sg13g2_stdcell LEF SIZE |", ""]
+    lines += timing_lines(cell, corner_libs(), commit)
     pending = pending_model_rows()
     if pending:
         lines += ["## Not in this datasheet yet", "",
-                  "Delay, setup, hold, energy and leakage need the Liberty, and the ss_cold corner its own Liberty. "
-                  "signoff/pending holds:", ""]
+                  "Timing at a corner needs that corner's Liberty. signoff/pending holds:", ""]
         lines += [f"- {key}: {reason}" for key, reason in pending] + [""]
     return "\n".join(lines)
+
+
+LIMITS_FILES = (ROOT / "signoff" / "stelvo.limits.toml", ROOT / "signoff" / "stelvo_cold.limits.toml")
+
+
+def corner_libs(paths=LIMITS_FILES):
+    """{corner: our Liberty path} from the locked limits files, in their order."""
+    found = {}
+    for path in paths:
+        for corner in tomllib.loads(pathlib.Path(path).read_text()).get("corner", []):
+            if corner.get("lib"):
+                found.setdefault(corner["name"], ROOT / corner["lib"][0])
+    if not found:
+        raise DatasheetError(f"{', '.join(map(str, paths))}: no corner with a lib")
+    return found
+
+
+def kit_lib(corner):
+    return kit_lef().parent.parent / "lib" / KIT_LIBS[corner]
+
+
+def ps_pair(pair):
+    return " / ".join(f"{value * 1000:.1f}" for value in pair)
+
+
+def timing_lines(cell, libs, commit):
+    """The timing section: our Liberty and the kit cell's at SLEW_NS and LOAD_PF, per corner."""
+    kit = KIT_BESIDE[cell]
+    lines = ["## Timing", "",
+             f"Rise / fall in ps at {SLEW_NS * 1000:.0f} ps input slew and {LOAD_PF * 1000:.0f} fF load, read from "
+             f"the committed Liberty (`make char` on commit {commit}, extracted netlists, stv_bias in the fixture) "
+             f"and from the kit's Liberty for {kit} (bilinear between its grid points). Delays are 50 % to 50 % "
+             "of each pin's own swing.", "",
+             f"| arc | corner | {cell} (ps) | {kit} arc | {kit} (ps) |", "|---|---|---|---|---|"]
+    for corner, lib in libs.items():
+        with_kit = corner in KIT_LIBS
+        try:
+            for pin, related, kit_pin, kit_related in ARCS[cell]:
+                ours = libtiming.arc_delays(lib, cell, pin, related, SLEW_NS, LOAD_PF)
+                theirs = libtiming.arc_delays(kit_lib(corner), kit, kit_pin, kit_related, SLEW_NS, LOAD_PF) \
+                    if with_kit else None
+                lines.append(f"| {related} to {pin} | {corner} | {ps_pair(ours)} | {kit_related} to {kit_pin} | "
+                             f"{ps_pair(theirs) if theirs else 'no kit Liberty'} |")
+            for pin, related, kind, kit_pin, kit_related, kit_kind in CONSTRAINTS[cell]:
+                ours = libtiming.constraint(lib, cell, pin, related, kind, SLEW_NS)
+                theirs = libtiming.constraint(kit_lib(corner), kit, kit_pin, kit_related, kit_kind, SLEW_NS) \
+                    if with_kit else None
+                lines.append(f"| {kind} {pin} to {related} | {corner} | {ps_pair(ours)} | "
+                             f"{kit_kind} {kit_pin} to {kit_related} | {ps_pair(theirs) if theirs else 'no kit Liberty'} |")
+        except (libtiming.TimingError, libparse.LibertyParseError, FileNotFoundError) as error:
+            raise DatasheetError(f"{cell} at {corner}: {error}") from None
+    return lines + [""]
 
 
 def pending_model_rows(path=ROOT / "signoff" / "pending"):

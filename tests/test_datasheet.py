@@ -77,3 +77,13 @@ def test_pending_model_rows_are_read(tmp_path):
                                                   ["stelvo*:arcs", "no Liberty yet"]]
     with pytest.raises(datasheet.DatasheetError, match="missing file"):
         datasheet.pending_model_rows(tmp_path / "none")
+
+
+def test_kit_delays_against_the_issue():
+    # The issue "Use case 1, models" gives 148 ps (sg13g2_dlhq_1 D to Q) and 97 ps (sg13g2_mux2_1 A to Y) at
+    # 10 fF, 50 ps slew, typical 1.50 V: the larger of rise and fall.
+    from stelvo import libtiming
+    latch = libtiming.arc_delays(datasheet.kit_lib("tt"), "sg13g2_dlhq_1", "Q", "D", 0.05, 0.01)
+    mux = libtiming.arc_delays(datasheet.kit_lib("tt"), "sg13g2_mux2_1", "X", "A0", 0.05, 0.01)
+    assert max(latch) * 1000 == pytest.approx(148, abs=0.5)
+    assert max(mux) * 1000 == pytest.approx(97, abs=0.5)

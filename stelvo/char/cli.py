@@ -1,0 +1,144 @@
+"""Characterise cells at corners: python3 -m stelvo.char [--cells ...] [--corners ...] [--workers N].
+
+Per cell and corner it runs len(SLEWS_S) * len(LOADS_F) transients (each holds every arc and both edges, one
+instance per side state) and, for stv_latch, the setup and hold search (1 + STEPS runs), then writes
+build/char/CELL/CORNER.json and prints the count of ngspice runs.
+"""
+import argparse
+import concurrent.futures
+import datetime
+import json
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+from .. import spec
+from . import CharError, corners, decks, measure, plan, runner, setup_hold, waves as wv
+
+OUT = spec.ROOT / "build" / "char"
+EXTRACTED = spec.ROOT / "build" / "extracted"
+SCHEMATIC = spec.ROOT / "build" / "netlist"
+DEFAULT_CELLS = ("stv_latch", "stv_mux2")
+
+
+def netlists(cell, extracted=EXTRACTED, schematic=SCHEMATIC):
+    """The cell's extracted netlist (which signoff simulates) and stv_bias's: extracted if it exists, else its
+    schematic (it has no layout yet)."""
+    cell_path = pathlib.Path(extracted) / f"{cell}.spice"
+    if not cell_path.is_file():
+        raise CharError(f"missing netlist {cell_path}: run `make extract` (signoff extract)")
+    bias = pathlib.Path(extracted) / "stv_bias.spice"
+    source = "extracted"
+    if not bias.is_file():
+        bias, source = pathlib.Path(schematic) / "stv_bias.spice", "schematic: no extracted stv_bias yet"
+    if not bias.is_file():
+        raise CharError(f"missing netlist {bias}: run `make netlists`")
+    return {"cell": str(cell_path), "bias": str(bias), "bias_source": source}
+
+
+def grid_point(pool, cell, corner, paths, data, slew, load, name):
+    instances = plan.cell_plan(cell)["instances"]
+    deck = lambda wrdata: decks.tran(cell, corner, instances, slew, load, paths, data, wrdata)
+    path, _ = pool.run(name, deck, (cell, corner.name))
+    waves = wv.read(path, until=plan.stop_time(instances))
+    levels = plan.pin_levels(data, cell, corner.vdd)
+    return measure.point(waves, instances, data["cells"][cell], levels, corner.vdd, slew, load)
+
+
+def tables(cell, points):
+    """Liberty tables [slew][load] from {(i, j): point figures}."""
+    shape = (len(plan.SLEWS_S), len(plan.LOADS_F))
+    arcs = []
+    for arc in plan.cell_plan(cell)["arcs"]:
+        entry = dataclass_dict(arc)
+        states = {}
+        for rises, edge in ((True, "rise"), (False, "fall")):
+            delay, slew = np.zeros(shape), np.zeros(shape)
+            for (i, j), figures in points.items():
+                chosen = measure.slowest(figures["arcs"].get((arc.pin, arc.related, rises), []))
+                delay[i, j], slew[i, j] = chosen[1], chosen[2]
+                states[f"{edge} {i} {j}"] = {name: d for name, d, _ in figures["arcs"][(arc.pin, arc.related, rises)]}
+            entry[f"cell_{edge}_s"], entry[f"{edge}_transition_s"] = delay.tolist(), slew.tolist()
+        entry["side_states_s"] = states
+        arcs.append(entry)
+    energy = []
+    for (pin, related, rises) in sorted({key for figures in points.values() for key in figures["energy"]}):
+        if rises:
+            entry = {"pin": pin, "related": related}
+            for edge, flag in (("rise", True), ("fall", False)):
+                values = np.zeros(shape)
+                for (i, j), figures in points.items():
+                    values[i, j] = np.mean(figures["energy"][(pin, related, flag)])
+                entry[f"{edge}_j"] = values.tolist()
+            energy.append(entry)
+    # Capacitance at signoff's quick slew and the lightest load; leakage over every settled state of every point.
+    quick = points[(plan.SLEWS_S.index(plan.QUICK_S), 0)]
+    capacitance = {pin: float(np.mean(values)) for pin, values in quick["capacitance"].items()}
+    leakage = [watts for figures in points.values() for watts in figures["leakage_w"]]
+    return arcs, energy, capacitance, {"mean_w": float(np.mean(leakage)), "least_w": min(leakage), "most_w": max(leakage)}
+
+
+def dataclass_dict(arc):
+    return {"pin": arc.pin, "related": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
+
+
+def characterise(pool, cell, corner_name, data, out=OUT):
+    started = time.monotonic()
+    corner = corners.get(corner_name)
+    paths = netlists(cell)
+    grid = [(i, j) for i in range(len(plan.SLEWS_S)) for j in range(len(plan.LOADS_F))]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(grid) + 1) as jobs:
+        futures = {(i, j): jobs.submit(grid_point, pool, cell, corner, paths, data, plan.SLEWS_S[i], plan.LOADS_F[j],
+                                       f"{cell}.{corner.name}.s{i}l{j}") for i, j in grid}
+        constraints = (jobs.submit(setup_hold.run, pool, cell, corner, paths, data, plan.LOADS_F[0],
+                                   f"{cell}.{corner.name}.setup_hold") if cell == "stv_latch" else None)
+        points = {key: future.result() for key, future in futures.items()}
+        constraint_result = constraints.result() if constraints else None
+    arcs, energy, capacitance, leakage = tables(cell, points)
+    result = {
+        "generated_by": "stelvo/char (python3 -m stelvo.char)",
+        "date": datetime.datetime.now().isoformat(timespec="seconds"),
+        "cell": cell,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                   "res": corner.res, "cap": corner.cap, "hbt": corner.hbt},
+        "netlists": paths,
+        "thresholds_pct": {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80},
+        "slews_s": list(plan.SLEWS_S), "loads_f": list(plan.LOADS_F),
+        "arcs": arcs, "energy": energy, "capacitance_f": capacitance, "leakage": leakage,
+        "setup_hold": constraint_result,
+        "runs": pool.counts[(cell, corner.name)],
+        "seconds": round(time.monotonic() - started, 1),
+    }
+    folder = pathlib.Path(out) / cell
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{corner.name}.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m stelvo.char", description=__doc__.splitlines()[0])
+    parser.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: nproc)")
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    data = spec.load()
+    pool = runner.Pool(pathlib.Path(args.out) / "work", args.workers)
+    started = time.monotonic()
+    pairs = [(cell, corner) for cell in args.cells for corner in args.corners]
+    failed = False
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(pairs)) as jobs:
+        futures = {pair: jobs.submit(characterise, pool, *pair, data, args.out) for pair in pairs}
+        for (cell, corner), future in futures.items():
+            try:
+                result = future.result()
+                print(f"char: {cell} {corner}: {result['runs']} ngspice runs, {result['seconds']} s "
+                      f"-> {pathlib.Path(args.out) / cell / (corner + '.json')}")
+            except Exception as error:  # every failure is reported, and fails the whole run
+                failed = True
+                print(f"char: {cell} {corner}: FAILED: {type(error).__name__}: {error}", file=sys.stderr)
+    total = sum(pool.counts.values())
+    print(f"char: {total} ngspice runs in {time.monotonic() - started:.0f} s with {pool.workers} workers")
+    return 1 if failed else 0

@@ -1,0 +1,212 @@
+"""The characteriser, stelvo/char (issue 4).
+
+- Crossing and slew on synthetic waveforms: a threshold just missed fails; an edge of the wrong sense is not
+  taken for the right one; a swing just short of the least fails.
+- Worst cases: the slowest side state, the larger of rise and fall, each given unequal values in both orders.
+- A garbled, truncated or headless ngspice output, an ngspice error line, a run that did not finish, a missing
+  netlist and a missing corner each fail with a message.
+- The delay measure against a hand value: 1 kOhm into 100 fF, 0.69 RC = 69.3 ps, within 2 % (one ngspice run).
+- Setup push-out: just past the limit fails, just inside passes, for a negative far delay too.
+- Charge against a hand integral; energy's sign and slope, and leakage, against hand figures from the committed
+  Liberty (lib/stelvo_tt_1p50V_27C.lib).
+The second simulation of a Liberty delay with another time step is in test_liberty.py.
+"""
+import pathlib
+
+import numpy as np
+import pytest
+
+from stelvo import spec
+from stelvo.char import CharError, cli, corners, decks, measure, plan, runner, setup_hold, waves as wv
+
+ROOT = spec.ROOT
+CASES = ROOT / "tests" / "cases" / "char"
+
+
+def ramp_waves(before, after, start, length, name="v(q_x)"):
+    time = np.linspace(0, 200e-12, 2001)
+    volts = before + (after - before) * np.clip((time - start) / length, 0, 1)
+    return wv.Waves(time, {name: volts})
+
+
+# Crossings and slews
+
+def test_edge_on_a_ramp_gives_hand_delay_and_slew():
+    waves = ramp_waves(0.9, 1.3, 50e-12, 100e-12)
+    crossing, slew = wv.edge(waves, "v(q_x)", 0, 200e-12, True, 0.2)
+    assert crossing == pytest.approx(100e-12, abs=0.01e-12)
+    assert slew == pytest.approx(60e-12, abs=0.01e-12)
+
+
+def test_falling_edge_is_not_taken_for_a_rising_one():
+    waves = ramp_waves(1.3, 0.9, 50e-12, 100e-12)
+    with pytest.raises(CharError, match="should rise"):
+        wv.edge(waves, "v(q_x)", 0, 200e-12, True, 0.2)
+    assert wv.crossings(waves.time, waves["v(q_x)"], 1.1, rising=True) == []
+    assert len(wv.crossings(waves.time, waves["v(q_x)"], 1.1, rising=False)) == 1
+
+
+def test_threshold_just_missed_has_no_crossing():
+    waves = ramp_waves(0.9, 1.3, 50e-12, 100e-12)
+    assert wv.crossings(waves.time, waves["v(q_x)"], 1.3001, rising=True) == []
+    assert len(wv.crossings(waves.time, waves["v(q_x)"], 1.2999, rising=True)) == 1
+
+
+def test_swing_just_short_fails():
+    waves = ramp_waves(0.9, 1.1, 50e-12, 100e-12)
+    with pytest.raises(CharError, match="at least 201 mV"):
+        wv.edge(waves, "v(q_x)", 0, 200e-12, True, 0.201)
+    wv.edge(waves, "v(q_x)", 0, 200e-12, True, 0.199)
+
+
+def test_last_crossing_is_taken_after_a_glitch():
+    time = np.linspace(0, 200e-12, 2001)
+    volts = np.interp(time, [0, 40e-12, 50e-12, 60e-12, 100e-12, 110e-12, 200e-12], [0.9, 0.9, 1.2, 0.9, 0.9, 1.3, 1.3])
+    crossing, _ = wv.edge(wv.Waves(time, {"v(q_x)": volts}), "v(q_x)", 0, 200e-12, True, 0.2)
+    assert crossing == pytest.approx(105e-12, abs=0.05e-12)
+
+
+def test_charge_against_a_hand_integral():
+    time = np.linspace(0, 100e-12, 1001)
+    # the source delivers 1 mA standing and 2 mA more for 10 ps: i(v) is negative when it delivers
+    amperes = -(1e-3 + 2e-3 * ((time > 40e-12) & (time <= 50e-12)))
+    assert wv.charge(wv.Waves(time, {"i(vcc_x)": amperes}), "i(vcc_x)", 0, 100e-12) == pytest.approx(20e-15, rel=0.02)
+
+
+# Worst cases, in both orders
+
+@pytest.mark.parametrize("entries", [[("a", 5e-12, 30e-12), ("b", 7e-12, 20e-12)],
+                                     [("b", 7e-12, 20e-12), ("a", 5e-12, 30e-12)]])
+def test_slowest_side_state_in_both_orders(entries):
+    assert measure.slowest(entries)[0] == "b"
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(CharError, match="no side state"):
+        measure.slowest([])
+
+
+def figures_with(arcs):
+    return {"arcs": arcs, "energy": {}, "capacitance": {}, "leakage_w": []}
+
+
+@pytest.mark.parametrize("first, second", [(4e-12, 9e-12), (9e-12, 4e-12)])
+def test_table_takes_slowest_side_state(first, second, monkeypatch):
+    monkeypatch.setattr(plan, "SLEWS_S", (50e-12,))
+    monkeypatch.setattr(plan, "LOADS_F", (2e-15,))
+    arcs = {}
+    for arc in plan.cell_plan("stv_mux2")["arcs"]:
+        for rises in (True, False):
+            arcs[(arc.pin, arc.related, rises)] = [("x", first, 1e-11), ("y", second, 2e-11)]
+    figures = figures_with(arcs) | {"capacitance": {"A": [1e-15]}, "leakage_w": [1e-3]}
+    table, _, _, _ = cli.tables("stv_mux2", {(0, 0): figures})
+    assert table[0]["cell_rise_s"][0][0] == 9e-12
+    assert table[0]["rise_transition_s"][0][0] == (2e-11 if second > first else 1e-11)
+
+
+# Garbled, truncated, missing
+
+@pytest.mark.parametrize("case, message", [("truncated.txt", "columns"), ("garbled.txt", "finite"),
+                                           ("no_header.txt", "header"), ("words.txt", "garbled"),
+                                           ("absent.txt", "no output")])
+def test_bad_ngspice_output_fails(case, message):
+    with pytest.raises(CharError, match=message):
+        wv.read(CASES / case)
+
+
+def test_run_ending_early_fails():
+    wv.read(CASES / "good.txt", until=60e-12)
+    with pytest.raises(CharError, match="short of"):
+        wv.read(CASES / "good.txt", until=61e-12)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(CharError, match="no vector"):
+        wv.read(CASES / "good.txt", wanted=["v(q_n_x)"])
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 7e-09",
+                                  "Error: unknown subckt: x1 a b stv_nothing", "Error on line 3"])
+def test_ngspice_trouble_line_fails(line):
+    with pytest.raises(CharError, match="ngspice says"):
+        runner.check_output(f"some text\n{line}\npoints = 1.0e3\n", "run.log")
+
+
+def test_unfinished_run_fails():
+    with pytest.raises(CharError, match="did not finish"):
+        runner.check_output("Circuit: x\nNo. of Data Rows : 10\n", "run.log")
+    runner.check_output("points = 3.527e+03\n", "run.log")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="missing netlist"):
+        cli.netlists("stv_latch", extracted=tmp_path, schematic=tmp_path)
+    (tmp_path / "stv_latch.spice").write_text(".subckt stv_latch D D_N CK CK_N Q Q_N VCC VEE VBIAS\n.ends\n")
+    with pytest.raises(CharError, match="stv_bias"):
+        cli.netlists("stv_latch", extracted=tmp_path, schematic=tmp_path)
+
+
+def test_netlist_without_the_subcircuit_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt stv_mux2 A B\n.ends\n")
+    with pytest.raises(CharError, match="no .subckt stv_latch"):
+        decks.netlist_ports(path, "stv_latch")
+
+
+def test_missing_corner_fails():
+    assert corners.get("tt").vdd == spec.load()["supply"]["vcc_nom_v"]
+    with pytest.raises(CharError, match="unknown corner 'ff'"):
+        corners.get("ff")
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(CharError, match="missing file"):
+        corners.load(tmp_path / "none.toml")
+
+
+def test_unknown_cell_has_no_plan():
+    with pytest.raises(CharError, match="no characterisation plan"):
+        plan.cell_plan("stv_xor_sym")
+
+
+# Levels and drive
+
+def test_pin_levels_come_from_the_spec():
+    data = spec.load()
+    levels = plan.pin_levels(data, "stv_latch", 1.5)
+    type1, type2 = data["levels"]["type1"], data["levels"]["type2"]
+    assert levels["CK"] == pytest.approx((1.5 - type1["low_below_vcc_v"], 1.5 - type1["high_below_vcc_v"]))
+    assert levels["D_N"] == pytest.approx((1.5 - type2["low_below_vcc_v"], 1.5 - type2["high_below_vcc_v"]))
+
+
+def test_complement_moves_the_other_way_at_the_same_time():
+    data = spec.load()
+    inst = plan.cell_plan("stv_latch")["instances"][0]
+    found = plan.sources(inst, plan.pin_levels(data, "stv_latch", 1.5), 50e-12)
+    for (t, v), (t_n, v_n) in zip(found["D"], found["D_N"]):
+        assert t == t_n and v + v_n == pytest.approx(1.5 - 0.2 + 1.5 - 0.6)
+    # the 20 % to 80 % time of the ramp is the slew
+    (t0, _), (t1, _) = found["D"][1:3]
+    assert (t1 - t0) * 0.6 == pytest.approx(50e-12)
+
+
+# Setup push-out, both sides of the limit
+
+@pytest.mark.parametrize("far", [20e-12, -7e-12, 0.5e-12])
+def test_setup_push_out_limit(far):
+    limit = setup_hold.pushed_out(far)
+    assert limit - far == pytest.approx(max(0.1 * abs(far), 2e-12))
+    assert limit > far
+
+
+# The delay measure against 0.69 RC, in ngspice
+
+def test_rc_delay_against_hand_value(tmp_path):
+    pool = runner.Pool(tmp_path, workers=1)
+    deck = (CASES / "rc_step.sp").read_text()
+    path, _ = pool.run("rc_step", lambda wrdata: deck.replace("{wrdata}", wrdata), "rc")
+    waves = wv.read(path, wanted=["v(in)", "v(out)"], until=1.2e-9)
+    crossing, _ = wv.edge(waves, "v(out)", 90e-12, 1.2e-9, True, 0.9)
+    hand = np.log(2) * 1e3 * 100e-15
+    assert crossing - 100e-12 == pytest.approx(hand, rel=0.02)
+    assert pool.counts["rc"] == 1

@@ -14,8 +14,8 @@ project; the project's review table is docs/review.md.
 
 | cell | what | status |
 |---|---|---|
-| stv_latch | clock-steered latch, transparent while CK low | schematic, layout, LEF |
-| stv_mux2 | Y = S ? B : A, clock-steered pairs | schematic, layout, LEF |
+| stv_latch | clock-steered latch, transparent while CK low | schematic, layout, LEF, Liberty, Verilog, datasheet |
+| stv_mux2 | Y = S ? B : A, clock-steered pairs | schematic, layout, LEF, Liberty, Verilog, datasheet |
 | stv_bias | VBIAS for every tail; I_T * R_L held constant, self-starting (docs/stv_bias.md) | schematic, layout, LEF |
 
 Everything else of the plan stands in signoff/pending with its reason.
@@ -34,12 +34,18 @@ Everything else of the plan stands in signoff/pending with its reason.
 
 After a fresh clone:
 
-    make          # builds the library: netlists, layouts, LEF in build/
+    make          # builds the library in build/: netlists, layouts, LEF, extraction, Liberty, Verilog
     make check    # runs the tests (pytest) and the sign-off, prints signoff/pending; fails on SIGNOFF FAIL
 
 Other targets: `make netlists`, `make layout`, `make lef`, `make lef-commit` (copies build/lef over lef/),
-`make extract` (`signoff extract`), `make signoff`, `make cold` (the slow-cold corner, ss, 1.35 V, -40 C,
+`make extract` (`signoff extract`), `make char` (characterises the extracted netlists at tt and ss: build/char,
+build/lib, build/verilog), `make char-cold` (the ss_cold Liberty), `make char-commit` (copies build/lib and
+build/verilog over lib/ and verilog/), `make signoff`, `make cold` (the slow-cold corner, ss, 1.35 V, -40 C,
 outside CI), `make datasheets` (after `make signoff` and `make cold`), `make test`.
+
+`make char` runs 58 ngspice runs (20 per corner for stv_latch, 9 for stv_mux2), one thread each, in a pool of
+CHAR_WORKERS workers (default nproc). benchmarks/time_char.sh timed it in the issue "Use case 1, models" on
+an 8-core machine: 375 s with 2 workers, 112 s with 8 (design review finding B1).
 
 `.ci/run` installs what the project uses and runs `make check` with an empty HOME.
 
@@ -53,6 +59,8 @@ outside CI), `make datasheets` (after `make signoff` and `make cold`), `make tes
 - xschem/: schematics and symbols, the source of truth for every netlist.
 - signoff/: the locked specification and limits, the project's configurations and the pending list.
 - lef/: committed LEF abstracts, written by stelvo/lef.py (`make lef-commit`).
+- lib/, verilog/: committed Liberty (tt, ss, ss_cold) and Verilog with specify delays, written by
+  stelvo/liberty.py and stelvo/verilog.py from stelvo/char's results (`make char-commit`).
 - tests/: pytest; tests/cases/ holds the project's own test inputs.
 - docs/: template, review table, datasheets, the stv_bias design note.
 - signoff/stelvo.cells.toml: the cells, benches and project rows that both configurations share.
