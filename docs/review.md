@@ -10,11 +10,11 @@ signoff/pending. The second review's cases are in doc/design_review.rst.
 | O2, L4 | no cell drives a type I input | stv_buf_t1; pin types fixed in spec/electrical.toml; the composer refuses type II on CK, S, xor_mux B | pin types are read from the spec file by the LEF writer and the tests | pin types in place; stv_buf_t1 and the composer are not built (pending: brief:stv_buf_t1, brief:composer) |
 | L4 | R_SH = 0 breaks a latch | no _t1 latch | tests/test_netlists.py: no latch cell has a type I output, and its netlist has R_SH | passes in that .ci/run |
 | O3, L3 | benches by device name fail after extraction; an agreement deck compares extraction with itself; rppd body defaults to sub! | benches read named nets; agreement as a command bench; rppd body VEE | tests/test_netlists.py: every rppd body is VEE, and a case with the body on sub! is caught; benches/*_levels.sp read v(xdut.tail_d) and the like, no device | body check passes; the levels rows pass on extracted netlists in `make signoff` and `make cold` of the issue "Use case 1, bias"; the agreement bench comes later (pending: brief:agreement) |
-| B3, L3 | headroom budget at the wrong VBE; no cold corner | settled tail node >= 0.20 V; make cold at ss, wcs, 1.35 V, -40 C | `make cold` (signoff/stelvo_cold.toml), rows latch_tail_node and mux2_tail_node | `make cold` run once in the issue "Use case 1, bias": lowest settled tail node 253.2 mV at ss -40 C, 1.35 V (both cells), 314.3 mV at tt; every spec row passes; the cold Liberty is pending (issue "Use case 1, models") |
+| B3, L3 | headroom budget at the wrong VBE; no cold corner | settled tail node >= 0.20 V; make cold at ss, wcs, 1.35 V, -40 C, with its own Liberty | `make cold` (signoff/stelvo_cold.toml), rows latch_tail_node and mux2_tail_node | `make cold` on commit 25eba5a (fresh clone): SIGNOFF PASS. Lowest settled tail node 253.2 mV at ss -40 C, 1.35 V (both cells), 314.3 mV at tt 1.35 V |
 | O4, L5 | stv_xor_sym conducts from VB1 = VCC - 0.40 V | stv_xor_sym type I throughout, VB1 = VCC - 0.20 V | none yet | not built (pending: brief:stv_xor_sym) |
 | O5, B4, L5 | line driver followers have no room; VCE past BVCEO | type I 200 mV pre-stage; line at VCC - VBE and VCC - 0.20 - VBE; VCE limit 1.40 V in the spec file | none yet | not built (pending: brief:stv_buf_ls) |
 | L1 | the kit's KLayout LVS exits 0 on a mismatch; run_drc.py --mp > 1 goes on after a crash | verdict from the log; sweep with --mp 1 | none yet | not built (pending: brief:lvs-klayout, brief:abutment-sweep) |
-| B1 | CI would take 3.6 h on 2 cores | 3 x 3 grids, one bisection, one GDS for the abutment sweep, run counts printed | .ci/run wall time | 26 s after the installs on 8 cores for that .ci/run (no characterisation yet); not yet timed on 2 workers |
+| B1 | CI would take 3.6 h on 2 cores | 3 x 3 grids, both edges per transient, one bisection of fixed count, one GDS for the abutment sweep, run counts printed | .ci/run wall time; benchmarks/time_char.sh | .ci/run on a fresh clone of commit 25eba5a: 4 min 4 s wall, 13 min CPU on 8 cores (58 ngspice runs in `make char`, 208 tests, SIGNOFF PASS). `make char` alone: 375 s with 2 workers, 112 s with 8 (benchmarks/time_char.sh, issue "Use case 1, models"). .ci/run itself was not timed on 2 cores |
 | B2 | the +-15% current band is used up by process | band +-20% | the locked rows latch_current and mux2_current (640..960 uA) at 1.35, 1.50, 1.65 V | cell current from VCC on extracted netlists (`make signoff`, `make cold`, issue "Use case 1, bias"): 696.5 uA (ss 125 C, 1.35 V) to 844.1 uA (tt, 1.65 V), 719.5 to 776.8 uA at ss -40 C: -12.9 % to +5.5 % of 800 uA, inside +-20 %. The swing stays 372.0 to 414.9 mV because stv_bias holds I_T * R_L, not I_T |
 | B5 | issues too large | one cell or one tool per issue; `signoff run --only` while working | issue sizes | followed in the issue plan |
 | L (below the bar) | stv_div2 start state on the master is overwritten | start state on the slave | none yet | not built (pending: brief:stv_div2) |
