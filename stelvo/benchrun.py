@@ -26,7 +26,8 @@ import subprocess
 import sys
 import tempfile
 
-from stelvo.ngspice import CORNERS, NgspiceSetupError, environment, model_lines, prepare_folder
+from stelvo import ngspice
+from stelvo.ngspice import NgspiceSetupError, environment, model_lines, prepare_folder
 
 
 NGSPICE_TIMEOUT_S = 120
@@ -48,9 +49,10 @@ class BenchError(Exception):
 
 
 def corner_of(name, bench):
-    if name not in CORNERS:
-        raise BenchError(f"{bench}: unknown corner {name!r}; known: {', '.join(CORNERS)}")
-    return CORNERS[name]
+    try:
+        return ngspice.get(name)
+    except NgspiceSetupError as error:
+        raise BenchError(f"{bench}: {error}") from None
 
 
 def deck_text(deck_path, netlists, corner_name, vdd, params=None):
@@ -61,9 +63,12 @@ def deck_text(deck_path, netlists, corner_name, vdd, params=None):
     if not deck_path.is_file():
         raise BenchError(f"{bench}: no deck {deck_path}")
     body = deck_path.read_text().splitlines()[1:]
-    lines = [f"* {bench} at {corner_name}, vdd = {vdd} V, {corner.temp_c} C (stelvo/benchrun.py)"]
-    lines += model_lines(corner)
-    lines += [f".temp {corner.temp_c}", f".param vdd={vdd}"]
+    lines = [f"* {bench} at {corner_name}, vdd = {vdd} V, {corner.temp:g} C (stelvo/benchrun.py)"]
+    try:
+        lines += model_lines(corner)
+    except NgspiceSetupError as error:
+        raise BenchError(f"{bench}: {error}") from None
+    lines += [f".temp {corner.temp:g}", f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     for netlist in netlists:
         netlist = pathlib.Path(netlist)
@@ -134,7 +139,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m stelvo.benchrun", description=__doc__.splitlines()[0])
     parser.add_argument("deck")
     parser.add_argument("--netlist", nargs="+", default=[], help="netlists that hold the deck's cells")
-    parser.add_argument("--corner", nargs="+", default=["tt"], choices=sorted(CORNERS))
+    parser.add_argument("--corner", nargs="+", default=["tt"], choices=sorted(ngspice.load_all()))
     parser.add_argument("--vdd", nargs="+", type=float, default=[1.5])
     parser.add_argument("--workdir", default=None, help="folder for the run folders (default: the system's tmp)")
     args = parser.parse_args(argv)

@@ -40,7 +40,7 @@ SAMPLE_AT = 0.9     # fraction of the phase at which the outputs are read
 STEP_S = 10e-12
 NGSPICE_TIMEOUT_S = 120
 
-CORNER = ngspice.CORNERS["tt"]
+CORNER_NAME = "tt"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -108,9 +108,11 @@ def measure_name(index, pin):
     return f"r{index}_{pin.lower()}"
 
 
-def model_lines_or_fail(corner):
+def tt_corner_lines():
+    """The typical corner and its model lines."""
     try:
-        return ngspice.model_lines(corner)
+        corner = ngspice.get(CORNER_NAME)
+        return corner, ngspice.model_lines(corner)
     except ngspice.NgspiceSetupError as error:
         raise FunctionCheckError(str(error)) from None
 
@@ -121,9 +123,10 @@ def deck(cell, netlist, table, data):
     vcc = data["supply"]["vcc_nom_v"]
     vee = data["supply"]["vee_v"]
     tail = data["devices"]["tail_nmos"]
-    lines = [f"* function check of {cell} at tt, {CORNER.temp_c} C, VCC = {vcc} V (stelvo/function_check.py)"]
-    lines += model_lines_or_fail(CORNER)
-    lines += [f".include {pathlib.Path(netlist).resolve()}", f".temp {CORNER.temp_c}",
+    corner, models = tt_corner_lines()
+    lines = [f"* function check of {cell} at tt, {corner.temp:g} C, VCC = {vcc} V (stelvo/function_check.py)"]
+    lines += models
+    lines += [f".include {pathlib.Path(netlist).resolve()}", f".temp {corner.temp:g}",
               f"VCC VCC 0 {vcc}", f"VEE VEE 0 {vee}",
               f"IBIAS VCC VBIAS {data['current']['tail_ua']}u",
               f"XMBIAS VBIAS VBIAS VEE VEE sg13_lv_nmos w={tail['w_um']}u l={tail['l_um']}u ng={tail['ng']} m=1"]

@@ -1,32 +1,77 @@
-"""What every project-side ngspice run shares: the corners' models, the kit folder, and the run folder's
-.spiceinit (the kit's OSDI models, then one thread a run).
+"""What every project-side ngspice run shares: the corners of the locked limits files, their model lines, the
+kit folder, and the run folder's .spiceinit (the kit's OSDI models, then one thread a run).
 
-Corners carry the names of signoff/stelvo.limits.toml and stelvo_cold.limits.toml:
-    tt       mos_tt, hbt_typ, res_typ, 27 C
-    ss       mos_ss, hbt_wcs, res_wcs, cap_wcs, 125 C
-    ss_cold  mos_ss, hbt_wcs, res_wcs, cap_wcs, -40 C
+Corners come from signoff/stelvo.limits.toml and signoff/stelvo_cold.limits.toml (locked); a corner named in
+both files must be the same in both. The model sections follow what signoff writes for ihp-sg13g2: MOSlv and
+MOShv take mos_PROCESS; RES, CAP and HBT take res_, cap_, hbt_ with typ where the corner names none; DIO takes
+dio_ss or dio_ff for those processes and dio_tt otherwise.
 """
 import dataclasses
 import os
 import pathlib
+import tomllib
 
+from stelvo.spec import ROOT
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    models: tuple
-    temp_c: float
-
-
-SS_MODELS = ("cornerMOSlv.lib mos_ss", "cornerHBT.lib hbt_wcs", "cornerRES.lib res_wcs", "cornerCAP.lib cap_wcs")
-CORNERS = {
-    "tt": Corner(("cornerMOSlv.lib mos_tt", "cornerHBT.lib hbt_typ", "cornerRES.lib res_typ"), 27),
-    "ss": Corner(SS_MODELS, 125),
-    "ss_cold": Corner(SS_MODELS, -40),
-}
+LIMITS = ROOT / "signoff" / "stelvo.limits.toml"
+COLD_LIMITS = ROOT / "signoff" / "stelvo_cold.limits.toml"
 
 
 class NgspiceSetupError(Exception):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+    lib: tuple = ()
+
+
+def load(path=LIMITS):
+    """{name: Corner} of one limits file."""
+    path = pathlib.Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise NgspiceSetupError(f"{path}: missing file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise NgspiceSetupError(f"{path}: garbled TOML: {error}") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
+                                          tuple(entry.get("lib", ())))
+        except KeyError as error:
+            raise NgspiceSetupError(f"{path}: a [[corner]] lacks {error}") from None
+    if not found:
+        raise NgspiceSetupError(f"{path}: no [[corner]]")
+    return found
+
+
+def load_all(paths=(LIMITS, COLD_LIMITS)):
+    """{name: Corner} of all the limits files; a name in two files must mean one corner."""
+    found = {}
+    for path in paths:
+        for name, corner in load(path).items():
+            if name in found and found[name] != corner:
+                raise NgspiceSetupError(f"corner {name} differs between the limits files ({path})")
+            found[name] = corner
+    return found
+
+
+def get(name, path=None):
+    corners = load(path) if path is not None else load_all()
+    if name not in corners:
+        where = pathlib.Path(path).name if path is not None else "the limits files"
+        raise NgspiceSetupError(f"unknown corner {name!r}; {where} hold {', '.join(corners)}")
+    return corners[name]
 
 
 def kit_dir():
@@ -38,8 +83,11 @@ def kit_dir():
 
 def model_lines(corner):
     """The .lib lines of a Corner."""
-    models = kit_dir() / "models"
-    return [f".lib {models / m.split()[0]} {m.split()[1]}" for m in corner.models]
+    folder = kit_dir() / "models"
+    dio = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
+                "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}", "DIO": f"dio_{dio}"}
+    return [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
 
 
 def prepare_folder(folder):

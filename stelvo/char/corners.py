@@ -1,85 +1,35 @@
-"""The corners of signoff/stelvo.limits.toml and signoff/stelvo_cold.limits.toml (locked), as ngspice model
-lines. A corner named in both files must be the same in both.
-
-The model sections follow what signoff writes for ihp-sg13g2 (read from its model lines): MOSlv and MOShv take
-mos_PROCESS, RES, CAP and HBT take res_, cap_, hbt_ with typ where the corner names none, DIO takes dio_ss or
-dio_ff for those processes and dio_tt otherwise.
-"""
-import dataclasses
-import os
-import pathlib
-import tomllib
-
+"""The corners of the locked limits files for the characteriser: stelvo/ngspice.py's, with its errors as
+CharError."""
+from .. import ngspice
 from . import CharError
-from ..spec import ROOT
 
-LIMITS = ROOT / "signoff" / "stelvo.limits.toml"
-COLD_LIMITS = ROOT / "signoff" / "stelvo_cold.limits.toml"
+Corner = ngspice.Corner
+LIMITS = ngspice.LIMITS
+COLD_LIMITS = ngspice.COLD_LIMITS
 
 
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-    hbt: str = "typ"
-    lib: tuple = ()
+def _as_char_error(function, *args):
+    try:
+        return function(*args)
+    except ngspice.NgspiceSetupError as error:
+        raise CharError(str(error)) from None
 
 
 def load(path=LIMITS):
-    """{name: Corner} of the limits file."""
-    path = pathlib.Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharError(f"{path}: missing file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharError(f"{path}: garbled TOML: {error}") from None
-    found = {}
-    for entry in data.get("corner", []):
-        try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                          entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
-                                          tuple(entry.get("lib", ())))
-        except KeyError as error:
-            raise CharError(f"{path}: a [[corner]] lacks {error}") from None
-    if not found:
-        raise CharError(f"{path}: no [[corner]]")
-    return found
+    return _as_char_error(ngspice.load, path)
 
 
 def load_all(paths=(LIMITS, COLD_LIMITS)):
-    """{name: Corner} of all the limits files; a name in two files must mean one corner."""
-    found = {}
-    for path in paths:
-        for name, corner in load(path).items():
-            if name in found and found[name] != corner:
-                raise CharError(f"corner {name} differs between the limits files ({path})")
-            found[name] = corner
-    return found
+    return _as_char_error(ngspice.load_all, paths)
 
 
 def get(name, path=None):
-    corners = load(path) if path is not None else load_all()
-    if name not in corners:
-        where = pathlib.Path(path).name if path is not None else "the limits files"
-        raise CharError(f"unknown corner {name!r}; {where} hold {', '.join(corners)}")
-    return corners[name]
+    return _as_char_error(ngspice.get, name, path)
 
 
 def models_dir():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("PDK_ROOT is not set: the models are under $PDK_ROOT/ihp-sg13g2")
-    return pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    return _as_char_error(ngspice.kit_dir)
 
 
 def model_lines(corner):
-    folder = models_dir() / "models"
-    dio = corner.process if corner.process in ("ss", "ff") else "tt"
-    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
-                "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}", "DIO": f"dio_{dio}"}
-    return [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
+    return _as_char_error(ngspice.model_lines, corner)

@@ -12,7 +12,8 @@ import shutil
 import subprocess
 import threading
 
-from . import CharError, corners
+from .. import ngspice
+from . import CharError
 
 # ngspice goes on after these and exits 0, so its output is searched for them.
 TROUBLE = [re.compile(pattern, re.IGNORECASE) for pattern in (
@@ -35,10 +36,6 @@ class Pool:
             self.slots.put(slot)
         self.counts = collections.Counter()
         self.lock = threading.Lock()
-        kit_init = corners.models_dir() / ".spiceinit"
-        if not kit_init.is_file():
-            raise CharError(f"missing {kit_init}")
-        self.spiceinit = kit_init.read_text() + "\nset num_threads=1\n"
 
     def run(self, name, deck_text, count_as):
         """Runs one deck in a free worker's folder. deck_text is a function of the wrdata file name. Returns
@@ -47,7 +44,10 @@ class Pool:
         try:
             folder = self.folder / f"w{slot}"
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / ".spiceinit").write_text(self.spiceinit)
+            try:
+                ngspice.prepare_folder(folder)
+            except ngspice.NgspiceSetupError as error:
+                raise CharError(str(error)) from None
             wrdata = folder / f"{name}.txt"
             wrdata.unlink(missing_ok=True)
             (folder / f"{name}.sp").write_text(deck_text(wrdata.name))
@@ -64,7 +64,7 @@ class Pool:
 def run_ngspice(folder, deck):
     if not shutil.which("ngspice"):
         raise CharError("ngspice is not on PATH")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = ngspice.environment()
     try:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, capture_output=True, text=True,
                               timeout=HANG_S, stdin=subprocess.DEVNULL)
