@@ -19,7 +19,7 @@ import subprocess
 
 import pytest
 
-from stelvo import benchrun, netlists, spec
+from stelvo import benchrun, spec
 
 DATA = spec.load()
 ROOT = spec.ROOT
@@ -28,7 +28,6 @@ CASES = ROOT / "tests" / "cases"
 FAULTS = ROOT / "tests" / "faults"
 STANDIN = CASES / "stv_bias_standin.spice"
 VDD = DATA["supply"]["vcc_nom_v"]
-CELLS = ("stv_bias", "stv_latch", "stv_mux2")
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -48,15 +47,6 @@ def deck_params(path):
             for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line[len(".param"):]):
                 params[name] = spice_number(value)
     return params
-
-
-@pytest.fixture(scope="module")
-def netlist_dir(tmp_path_factory):
-    out = tmp_path_factory.mktemp("netlist")
-    env = netlists.xschem_env()
-    for cell in CELLS:
-        netlists.export(cell, out, DATA, env)
-    return out
 
 
 def run(deck, *netlist_paths, workdir, params=None, wanted=()):

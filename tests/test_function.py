@@ -4,19 +4,10 @@ tt, 27 C, VCC nominal, ideal VBIAS. One ngspice run a table, one thread a run, r
 """
 import pytest
 
-from stelvo import function_check, netlists, spec
+from stelvo import function_check, spec
 
 DATA = spec.load()
 CELLS = sorted(function_check.TABLES)
-
-
-@pytest.fixture(scope="module")
-def netlist_dir(tmp_path_factory):
-    out = tmp_path_factory.mktemp("netlist")
-    env = netlists.xschem_env()
-    for cell in CELLS:
-        netlists.export(cell, out, DATA, env)
-    return out
 
 
 @pytest.fixture
