@@ -33,17 +33,6 @@ from stelvo.ngspice import NgspiceSetupError, environment, model_lines, prepare_
 NGSPICE_TIMEOUT_S = 120
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-# ngspice goes on after these and exits 0, so the output is searched for them.
-TROUBLE = [
-    re.compile(r"^\s*error\b", re.IGNORECASE),
-    re.compile(r"^\s*\.?meas\w*\b.*\bfailed", re.IGNORECASE),
-    re.compile(r"checkvalid", re.IGNORECASE),
-    re.compile(r"no simulations run", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
-]
-
-
 class BenchError(Exception):
     pass
 
@@ -80,9 +69,9 @@ def deck_text(deck_path, netlists, corner_name, vdd, params=None):
 
 def check_output(output, bench):
     """Raises on a trouble line of ngspice's output."""
-    for line in output.splitlines():
-        if any(pattern.search(line) for pattern in TROUBLE):
-            raise BenchError(f"{bench}: ngspice says: {line.strip()}")
+    line = ngspice.trouble_line(output)
+    if line is not None:
+        raise BenchError(f"{bench}: ngspice says: {line}")
 
 
 def parse_figures(output, bench, wanted=()):

@@ -17,7 +17,7 @@ import subprocess
 import sys
 import tomllib
 
-from stelvo import libparse, libtiming, spec
+from stelvo import libparse, libtiming, ngspice, spec
 
 ROOT = spec.ROOT
 # The rows each cell's datasheet shows (locked names in signoff/stelvo.spec.toml and the project's rows).
@@ -85,7 +85,7 @@ def read_rows(paths):
 
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
-    text = " to ".join(f"{v:g}" for v in (low, high) if v is not None)
+    text = " to ".join(f"{v:g}" for v in (low, high) if v is not None) or "none"
     if low is not None and high is None:
         text = f">= {low:g}"
     if high is not None and low is None:
@@ -125,7 +125,8 @@ def kit_lef():
 
 
 def kit_area(cell_name, lef_path=None):
-    text = pathlib.Path(lef_path or kit_lef()).read_text()
+    lef_path = pathlib.Path(lef_path or kit_lef())
+    text = lef_path.read_text()
     match = re.search(rf"MACRO {re.escape(cell_name)}\s.*?SIZE ([0-9.]+) BY ([0-9.]+)", text, re.S)
     if not match:
         raise DatasheetError(f"no SIZE of {cell_name} in {lef_path}")
@@ -178,18 +179,15 @@ def datasheet(cell, runs, rows, data, commit):
     return "\n".join(lines)
 
 
-LIMITS_FILES = (ROOT / "signoff" / "stelvo.limits.toml", ROOT / "signoff" / "stelvo_cold.limits.toml")
-
-
-def corner_libs(paths=LIMITS_FILES):
-    """{corner: our Liberty path} from the locked limits files, in their order."""
-    found = {}
-    for path in paths:
-        for corner in tomllib.loads(pathlib.Path(path).read_text()).get("corner", []):
-            if corner.get("lib"):
-                found.setdefault(corner["name"], ROOT / corner["lib"][0])
+def corner_libs():
+    """{corner: our Liberty path} from the locked limits files (stelvo/ngspice.py reads them)."""
+    try:
+        corners = ngspice.load_all()
+    except ngspice.NgspiceSetupError as error:
+        raise DatasheetError(str(error)) from None
+    found = {name: ROOT / corner.lib[0] for name, corner in corners.items() if corner.lib}
     if not found:
-        raise DatasheetError(f"{', '.join(map(str, paths))}: no corner with a lib")
+        raise DatasheetError("no corner of the limits files names a lib")
     return found
 
 

@@ -9,6 +9,7 @@ dio_ss or dio_ff for those processes and dio_tt otherwise.
 import dataclasses
 import os
 import pathlib
+import re
 import tomllib
 
 from stelvo.spec import ROOT
@@ -88,6 +89,20 @@ def model_lines(corner):
     sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
                 "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}", "DIO": f"dio_{dio}"}
     return [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
+
+
+# ngspice goes on after these and may still exit 0, so a run's output is searched for them.
+TROUBLE = [re.compile(pattern, re.IGNORECASE) for pattern in (
+    r"^\s*error\b", r"^\s*\.?meas\w*\b.*\bfailed", r"checkvalid", r"no simulations run", r"timestep too small",
+    r"simulation\(s\) aborted", r"could not find a valid modelname", r"unknown subckt", r"^\s*fatal")]
+
+
+def trouble_line(output):
+    """The first line of ngspice's output that says the run went wrong, or None."""
+    for line in output.splitlines():
+        if any(pattern.search(line) for pattern in TROUBLE):
+            return line.strip()
+    return None
 
 
 def prepare_folder(folder):

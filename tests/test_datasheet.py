@@ -68,6 +68,7 @@ def test_limit_text():
     assert datasheet.limit_text({"min": 360, "max": 440}) == "360 to 440"
     assert datasheet.limit_text({"min": 200}) == ">= 200"
     assert datasheet.limit_text({"max": 1.3, "stretch": True}) == "<= 1.3 (reported)"
+    assert datasheet.limit_text({"stretch": True}) == "none (reported)"
 
 
 def test_pending_model_rows_are_read(tmp_path):

@@ -16,9 +16,6 @@ from .. import ngspice
 from . import CharError
 
 # ngspice goes on after these and exits 0, so its output is searched for them.
-TROUBLE = [re.compile(pattern, re.IGNORECASE) for pattern in (
-    r"^\s*error\b", r"checkvalid", r"no simulations run", r"timestep too small", r"simulation\(s\) aborted",
-    r"could not find a valid modelname", r"unknown subckt", r"^\s*fatal")]
 # A run that hangs is stopped; no characterisation result hangs on this figure.
 HANG_S = 900
 
@@ -78,8 +75,8 @@ def run_ngspice(folder, deck):
 
 
 def check_output(output, log):
-    for line in output.splitlines():
-        if any(pattern.search(line) for pattern in TROUBLE):
-            raise CharError(f"ngspice says {line.strip()!r}; see {log}")
+    line = ngspice.trouble_line(output)
+    if line is not None:
+        raise CharError(f"ngspice says {line!r}; see {log}")
     if not re.search(r"^\s*points\s*=\s*\d", output, re.M):
         raise CharError(f"ngspice printed no 'points = N': the run did not finish; see {log}")
