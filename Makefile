@@ -7,15 +7,26 @@ LOGIC_CELLS := stv_latch stv_mux2
 CHAR_WORKERS ?= $(shell nproc)
 SIGNOFF_LOG := build/signoff/stelvo.out
 
-.PHONY: all netlists layout lef lef-commit extract char char-cold char-commit test signoff cold check clean datasheets
+.PHONY: all python-packages netlists layout lef lef-commit extract char char-cold char-commit test signoff cold check \
+	clean datasheets lvs-klayout port-directions FORCE
 
-all: netlists layout lef char
+all: python-packages netlists layout lef char
+
+# Installs the packages of pyproject.toml that this Python lacks (pip, only the missing ones).
+python-packages:
+	$(PYTHON) -m stelvo.python_packages
 
 netlists:
 	$(PYTHON) -m stelvo.netlists --out build/netlist $(CELLS)
 
 layout:
 	$(PYTHON) -m stelvo.generate --out build/gds $(CELLS)
+
+# One cell's GDS, always remade: the faults of signoff/stelvo.toml rebuild only the cell that they patch.
+build/gds/%.gds: FORCE
+	$(PYTHON) -m stelvo.generate --out build/gds $*
+
+FORCE:
 
 lef: layout
 	$(PYTHON) -m stelvo.lef --gds build/gds --out build/lef $(CELLS)
@@ -46,8 +57,17 @@ char-commit: char
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-test:
+test: python-packages
 	$(PYTHON) -m pytest -q
+
+# The kit's KLayout LVS deck on each cell against build/netlist/CELL.lvs.spice, the verdict read from its log;
+# a cell with a row lvs-klayout:CELL in signoff/pending is printed as open.
+lvs-klayout: netlists layout
+	$(PYTHON) -m stelvo.lvs_klayout --workers $(CHAR_WORKERS) $(CELLS)
+
+# Each port's direction in the xschem symbol and schematic against the committed LEF.
+port-directions:
+	$(PYTHON) -m stelvo.port_directions $(CELLS)
 
 signoff:
 	mkdir -p build/signoff
@@ -60,6 +80,8 @@ cold: char-cold
 
 check: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory lvs-klayout
+	$(MAKE) --no-print-directory port-directions
 	@echo "== signoff/pending"; cat signoff/pending
 	$(MAKE) --no-print-directory signoff
 

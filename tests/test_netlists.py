@@ -234,7 +234,7 @@ BIAS_SIZES = {
     "MP1": "pmos_src", "MP2": "pmos_src", "MP3": "pmos_out", "MOA": "ota_in", "MOB": "ota_in",
     "MOL1": "ota_load", "MOL2": "ota_load", "MOT": "ota_tail", "MREF": "replica",
     "MSU1": "startup_pull_up", "MSU2": "startup_sense", "MSU3": "startup_kick",
-    "RA": "r_a", "RB": "r_b", "R2": "r_2",
+    "RA": "r_a", "RB": "r_b", "R2": "r_2", "TAPN": "ntap",
 }
 
 
@@ -249,3 +249,15 @@ def test_bias_sizes_follow_the_spec(built):
         assert (si(params["w"]), si(params["l"])) == pytest.approx((size["w_um"] * 1e-6, size["l_um"] * 1e-6)), name
         if "ng" in size:
             assert int(params["ng"]) == size["ng"], name
+
+
+def test_bias_lvs_form_as_the_kit_deck_reads_it(built):
+    """The kit's deck extracts QB as one npn13G2 with Nx = 8 and m = 1 (the kit symbol's LVS line would write
+    m = 8), and the ntap1 as a device between VCC and the NWell that holds every PMOS bulk."""
+    lines = [line.split() for line in netlists.logical_lines(built("stv_bias")["lvs"])]
+    qb = next(words for words in lines if words[0] == "QQB")
+    assert f"Nx={DATA['devices']['bias']['npn_b_nx']}" in qb and "m=1" in qb
+    taps = [words for words in lines if "ntap1" in words]
+    assert [words[1:3] for words in taps] == [["VCC", "well"]]
+    bulks = {words[4] for words in lines if len(words) > 5 and words[5] == "sg13_lv_pmos"}
+    assert bulks == {"well"}

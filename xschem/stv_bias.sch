@@ -10,7 +10,7 @@ T {MP1, MP2 equal PMOS sources into node a (QA Nx=1 || RA) and node b (R2 + QB N
 T {I = VBE/RA + VT ln(8)/R2 (RB 3 % shorter than RA keeps b below a at low current); I * rppd is flat in temperature and sheet.} -400 -840 0 0 0.2 0.2 {}
 T {MP3 = 2.5 x MP1 feeds MREF (one 5 um finger of a tail, 1/4): VBIAS. MOT (VBIAS) biases the OTA.} -400 -810 0 0 0.2 0.2 {}
 T {Start-up: MSU1 pulls su high while a is low; MSU3 then pulls pg down; MSU2 (gate a) releases it.} -400 -780 0 0 0.2 0.2 {}
-T {No ptap1 or ntap1: every npn S, nmos B and rppd body on VEE, every pmos B on VCC; the layout ties the wells.} -400 -750 0 0 0.2 0.2 {}
+T {Every npn S, nmos B and rppd body on VEE (the substrate). Every pmos B on the NWell, tied to VCC by the ntap1 TAPN under the VCC rail.} -400 -750 0 0 0.2 0.2 {}
 C {iopin.sym} -430 -600 2 0 {name=p1 lab=VCC}
 N -430 -600 -400 -600 {lab=VCC}
 C {lab_pin.sym} -400 -600 2 0 {name=l1 sig_type=std_logic lab=VCC}
@@ -33,8 +33,8 @@ N -20 -500 -50 -500 {lab=pg}
 C {lab_pin.sym} -50 -500 0 0 {name=l5 sig_type=std_logic lab=pg}
 N 20 -530 20 -560 {lab=VCC}
 C {lab_pin.sym} 20 -560 1 0 {name=l6 sig_type=std_logic lab=VCC}
-N 20 -500 50 -500 {lab=VCC}
-C {lab_pin.sym} 50 -500 2 0 {name=l7 sig_type=std_logic lab=VCC}
+N 20 -500 50 -500 {lab=well}
+C {lab_pin.sym} 50 -500 2 0 {name=l7 sig_type=std_logic lab=well}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MP2
 l=1.0u
 w=8.0u
@@ -48,8 +48,8 @@ N 180 -500 150 -500 {lab=pg}
 C {lab_pin.sym} 150 -500 0 0 {name=l9 sig_type=std_logic lab=pg}
 N 220 -530 220 -560 {lab=VCC}
 C {lab_pin.sym} 220 -560 1 0 {name=l10 sig_type=std_logic lab=VCC}
-N 220 -500 250 -500 {lab=VCC}
-C {lab_pin.sym} 250 -500 2 0 {name=l11 sig_type=std_logic lab=VCC}
+N 220 -500 250 -500 {lab=well}
+C {lab_pin.sym} 250 -500 2 0 {name=l11 sig_type=std_logic lab=well}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MP3
 l=1.0u
 w=20.0u
@@ -63,8 +63,8 @@ N 380 -500 350 -500 {lab=pg}
 C {lab_pin.sym} 350 -500 0 0 {name=l13 sig_type=std_logic lab=pg}
 N 420 -530 420 -560 {lab=VCC}
 C {lab_pin.sym} 420 -560 1 0 {name=l14 sig_type=std_logic lab=VCC}
-N 420 -500 450 -500 {lab=VCC}
-C {lab_pin.sym} 450 -500 2 0 {name=l15 sig_type=std_logic lab=VCC}
+N 420 -500 450 -500 {lab=well}
+C {lab_pin.sym} 450 -500 2 0 {name=l15 sig_type=std_logic lab=well}
 C {sg13g2_pr/npn13G2.sym} 600 -500 0 0 {name=QA
 Nx=1
 model=npn13G2
@@ -79,6 +79,7 @@ N 620 -500 650 -500 {lab=VEE}
 C {lab_pin.sym} 650 -500 2 0 {name=l19 sig_type=std_logic lab=VEE}
 C {sg13g2_pr/npn13G2.sym} 800 -500 0 0 {name=QB
 Nx=8
+lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n Nx=@Nx m=1"
 model=npn13G2
 spiceprefix=X}
 N 820 -530 820 -560 {lab=e}
@@ -171,8 +172,8 @@ N 780 -300 750 -300 {lab=om}
 C {lab_pin.sym} 750 -300 0 0 {name=l39 sig_type=std_logic lab=om}
 N 820 -330 820 -360 {lab=VCC}
 C {lab_pin.sym} 820 -360 1 0 {name=l40 sig_type=std_logic lab=VCC}
-N 820 -300 850 -300 {lab=VCC}
-C {lab_pin.sym} 850 -300 2 0 {name=l41 sig_type=std_logic lab=VCC}
+N 820 -300 850 -300 {lab=well}
+C {lab_pin.sym} 850 -300 2 0 {name=l41 sig_type=std_logic lab=well}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MOL2
 l=1.0u
 w=2.0u
@@ -186,8 +187,8 @@ N 980 -300 950 -300 {lab=om}
 C {lab_pin.sym} 950 -300 0 0 {name=l43 sig_type=std_logic lab=om}
 N 1020 -330 1020 -360 {lab=VCC}
 C {lab_pin.sym} 1020 -360 1 0 {name=l44 sig_type=std_logic lab=VCC}
-N 1020 -300 1050 -300 {lab=VCC}
-C {lab_pin.sym} 1050 -300 2 0 {name=l45 sig_type=std_logic lab=VCC}
+N 1020 -300 1050 -300 {lab=well}
+C {lab_pin.sym} 1050 -300 2 0 {name=l45 sig_type=std_logic lab=well}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MOT
 l=1.0u
 w=1.0u
@@ -231,8 +232,8 @@ N 380 -100 350 -100 {lab=VEE}
 C {lab_pin.sym} 350 -100 0 0 {name=l55 sig_type=std_logic lab=VEE}
 N 420 -130 420 -160 {lab=VCC}
 C {lab_pin.sym} 420 -160 1 0 {name=l56 sig_type=std_logic lab=VCC}
-N 420 -100 450 -100 {lab=VCC}
-C {lab_pin.sym} 450 -100 2 0 {name=l57 sig_type=std_logic lab=VCC}
+N 420 -100 450 -100 {lab=well}
+C {lab_pin.sym} 450 -100 2 0 {name=l57 sig_type=std_logic lab=well}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MSU2
 l=2.0u
 w=1.0u
@@ -263,3 +264,13 @@ N 820 -70 820 -40 {lab=VEE}
 C {lab_pin.sym} 820 -40 3 0 {name=l64 sig_type=std_logic lab=VEE}
 N 820 -100 850 -100 {lab=VEE}
 C {lab_pin.sym} 850 -100 2 0 {name=l65 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/ntap1.sym} 1200 -500 0 0 {name=TAPN
+model=ntap1
+spiceprefix=X
+w=20.65e-6
+l=1.0e-6
+}
+N 1200 -530 1200 -560 {lab=VCC}
+C {lab_pin.sym} 1200 -560 1 0 {name=l66 sig_type=std_logic lab=VCC}
+N 1200 -470 1200 -440 {lab=well}
+C {lab_pin.sym} 1200 -440 3 0 {name=l67 sig_type=std_logic lab=well}

@@ -44,6 +44,7 @@ PMOS_Y = 17.45           # bottom of the MOL and MP Activ: pSD.b 0.33 over MSU1'
 MOL_X = 2.00
 MP_X = 5.80
 NTAP_Y = 24.90           # ntap1 Activ, 1 um tall, under the VCC rail
+NTAP_INSET = 0.40        # ntap1 Activ inside the NWell at each end
 R_X = 26.42              # left side of the first rppd body; its EXTBlock 0.56 from QB's pSD
 R_PITCH = 1.20           # strips of one resistor: Metal1 heads 0.24 apart, SalBlocks overlap and merge
 R_PITCH_APART = 1.40     # between two resistors (strips of unequal length): Sal.d 0.20 to the other's head
@@ -305,12 +306,14 @@ def tie_rings(cell, xs, ys, vee_top):
 
 # --- PMOS rows ----------------------------------------------------------------------------------------------
 
-def nwell(cell):
-    """One NWell over the PMOS rows and the VCC band, tied by an ntap1 strip under the VCC rail."""
-    tap_w = round(NWELL_X[1] - NWELL_X[0] - 2 * 0.40, 3)
-    tap = kit.ntap1(cell.layout(), tap_w, 1.0)
-    place(cell, tap, NWELL_X[0] + 0.40, NTAP_Y)
-    draw.box(cell, "NWell", NWELL_X[0], NWELL_Y, NWELL_X[1], NTAP_Y + 1.0 + 0.24)
+def nwell(cell, size):
+    """One NWell over the PMOS rows and the VCC band, tied by the ntap1 strip under the VCC rail."""
+    room = round(NWELL_X[1] - NWELL_X[0] - 2 * NTAP_INSET, 3)
+    if abs(size["w_um"] - room) > 1e-9:
+        raise ValueError(f"ntap1 of [devices.bias] is {size['w_um']} um wide; the NWell holds {room} um")
+    tap = kit.ntap1(cell.layout(), size["w_um"], size["l_um"])
+    place(cell, tap, NWELL_X[0] + NTAP_INSET, NTAP_Y)
+    draw.box(cell, "NWell", NWELL_X[0], NWELL_Y, NWELL_X[1], NTAP_Y + size["l_um"] + 0.24)
 
 
 def pmos_rows(cell, sizes, vcc_bottom, ring_top_y):
@@ -512,7 +515,7 @@ def build(layout):
     vcc_bottom = template.vcc_band()[0]
     nmos = nmos_row(cell, sizes, vee_top, template.vbias_y)
     npn = npn_row(cell, sizes, vee_top)
-    nwell(cell)
+    nwell(cell, sizes["ntap"])
     pmos = pmos_rows(cell, sizes, vcc_bottom, npn[3][1])
     strips = resistor_strips(cell, sizes)
     for name in ("r_a", "r_b"):

@@ -25,35 +25,52 @@ Everything else of the plan stands in signoff/pending with its reason.
 - `signoff`, the project's sign-off command (on the machine's PATH). Only a run whose last line is
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in signoff/pending.
 - The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2): its models, xschem symbols and KLayout PCells.
+- The kit's KLayout LVS deck (run_lvs.py), run on every cell by `make lvs-klayout` beside signoff's Magic and
+  Netgen. Its exit code says nothing of the verdict, so stelvo/lvs_klayout.py reads the verdict from its log.
 - xschem (schematics and netlists), ngspice 45, KLayout with its Python module, Magic and Netgen (inside
-  signoff), GNU make.
+  signoff), GNU make, patch.
 - Python 3.11 with klayout, numpy, scipy, matplotlib, pytest and jinja2 (pyproject.toml). All are served by
-  PyPI here; none was replaced.
+  PyPI here; none was replaced. `make` installs the ones that are missing (stelvo/python_packages.py).
 
 ## Use
 
 After a fresh clone:
 
-    make          # builds the library in build/: netlists, layouts, LEF, extraction, Liberty, Verilog
-    make check    # runs the tests (pytest) and the sign-off, prints signoff/pending; fails on SIGNOFF FAIL
+    make          # installs missing Python packages, builds the library in build/: netlists, layouts, LEF,
+                  # extraction, Liberty, Verilog
+    make check    # runs the tests (pytest), make lvs-klayout, make port-directions and the sign-off, prints
+                  # signoff/pending; fails on a failed test or check and on SIGNOFF FAIL
 
-Other targets: `make netlists`, `make layout`, `make lef`, `make lef-commit` (copies build/lef over lef/),
-`make extract` (`signoff extract`), `make char` (characterises the extracted netlists at tt and ss: build/char,
-build/lib, build/verilog), `make char-cold` (the ss_cold Liberty), `make char-commit` (copies build/lib and
-build/verilog over lib/ and verilog/), `make signoff`, `make cold` (the slow-cold corner, ss, 1.35 V, -40 C,
-outside CI), `make datasheets` (after `make signoff` and `make cold`), `make test`.
+Other targets:
+
+| target | what it makes or does |
+|---|---|
+| `make python-packages` | installs the packages of pyproject.toml that are missing |
+| `make netlists` | build/netlist/CELL.spice and CELL.lvs.spice from xschem |
+| `make layout`, `make build/gds/CELL.gds` | the GDS of every cell, or of one |
+| `make lef`, `make lef-commit` | build/lef; the second copies it over lef/ |
+| `make extract` | build/extracted/CELL.spice (`signoff extract`) |
+| `make char`, `make char-cold` | Liberty and Verilog from the extracted netlists at tt and ss, and at ss_cold |
+| `make char-commit` | copies build/lib and build/verilog over lib/ and verilog/ |
+| `make lvs-klayout` | the kit's KLayout LVS deck on each cell against build/netlist/CELL.lvs.spice; a cell with a row lvs-klayout:CELL in signoff/pending is printed as open |
+| `make port-directions` | each port's direction in the xschem symbol and schematic against the LEF |
+| `make signoff`, `make cold` | `signoff run` of signoff/stelvo.toml (CI) and of signoff/stelvo_cold.toml (the cold corners, outside CI) |
+| `make datasheets` | docs/datasheets/, after `make signoff` and `make cold` |
+| `make test` | pytest |
 
 `make char` runs 58 ngspice runs (20 per corner for stv_latch, 9 for stv_mux2), one thread each, in a pool of
 CHAR_WORKERS workers (default nproc). benchmarks/time_char.sh timed it in the issue "Use case 1, models" on
 an 8-core machine: 375 s with 2 workers, 112 s with 8 (design review finding B1).
 
-`.ci/run` installs what the project uses and runs `make check` with an empty HOME.
+`.ci/run` installs the apt packages that the project uses (make, rsync, patch) and runs `make check` with an
+empty HOME.
 
 ## Layout of the repository
 
 - spec/electrical.toml: every number of the electrical specification and the slice template.
 - stelvo/: spec reader, template and its checks, layout generators (one per cell), LEF writer, netlist export,
-  a small bench runner (stelvo/benchrun.py) and the datasheet writer.
+  a small bench runner (stelvo/benchrun.py), the datasheet writer, the KLayout LVS verdict
+  (stelvo/lvs_klayout.py), the port-direction check (stelvo/port_directions.py) and the Python package set-up.
 - benches/: the signoff benches (plain ngspice decks that print `name = value`): bias_ref, latch_levels,
   mux2_levels, bias_startup, vee_sense. benches/dev/ holds the design decks of stv_bias.
 - xschem/: schematics and symbols, the source of truth for every netlist.
@@ -61,7 +78,8 @@ an 8-core machine: 375 s with 2 workers, 112 s with 8 (design review finding B1)
 - lef/: committed LEF abstracts, written by stelvo/lef.py (`make lef-commit`).
 - lib/, verilog/: committed Liberty (tt, ss, ss_cold) and Verilog with specify delays, written by
   stelvo/liberty.py and stelvo/verilog.py from stelvo/char's results (`make char-commit`).
-- tests/: pytest; tests/cases/ holds the project's own test inputs.
+- tests/: pytest; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults (patches
+  that signoff's faults check and the tests apply to a copy).
 - docs/: template, review table, datasheets, the stv_bias design note.
 - signoff/stelvo.cells.toml: the cells, benches and project rows that both configurations share.
 

@@ -111,13 +111,14 @@ ss = mos_ss, hbt_wcs, res_wcs, cap_wcs.
 - Resistors: 97 + 94 + 19 um of 1.0 um wide rppd, about 12 strips of 18 um in a slice. The schematic has b = 0
   (no bends). Drawn as series strips or with bends, LVS must still see RA, RB, R2; if the kit's deck does not
   join series rppd, the schematic needs strips too. The lead decides; report the drawn form.
-- QB is one npn13G2 with Nx = 8 (LVS form `m=8`). The kit's KLayout deck reads the drawn PCell as `Nx=8 m=1`
-  (probe during the layout); signoff's lvs matches it. The kit deck's LVS is not run by the project yet
-  (signoff/pending, brief:lvs-klayout).
-- PMOS well: the six sg13_lv_pmos (MP1, MP2, MP3, MOL1, MOL2, MSU1) have their bulk on VCC: one NWell tied to
-  VCC with ntap1. The schematic carries no ntap1. The kit's KLayout deck extracts the ntap1 as a device and puts
-  the PMOS bulks on the well net (probe during the layout), so its LVS form will need an ntap1
-  (signoff/pending, brief:lvs-klayout). signoff's lvs takes ntap1 as a wire and matches.
+- QB is one npn13G2 with Nx = 8. The kit's xschem symbol writes its LVS line with `m=8`, while the kit's KLayout
+  deck reads the drawn PCell as `Nx=8 m=1`, so the schematic gives QB its own lvs_format with `Nx=8 m=1`.
+  signoff's lvs reads the simulation form (`Nx=8`) and matches.
+- PMOS well: the six sg13_lv_pmos (MP1, MP2, MP3, MOL1, MOL2, MSU1) have their bulk on the net `well`, one NWell
+  tied to VCC by the ntap1 strip TAPN under the VCC rail (20.65 x 1.0 um, [devices.bias] ntap). The kit's
+  KLayout deck extracts the ntap1 as a device between VCC and the well, so the schematic carries it. In
+  simulation it is the kit's ntap1 model (about 15 Ohm), and signoff's lvs takes it as a wire, so the
+  extracted netlist has the bulks on VCC. With both changes `make lvs-klayout` matches stv_bias.
 
 ## Decks
 
