@@ -1,5 +1,6 @@
 """The layout generator: an unknown cell fails and names it, a cell is written into a folder, and the
 generation-time checks refuse a width just off the pitch and a shape just outside the box."""
+import os
 import subprocess
 import sys
 
@@ -7,6 +8,8 @@ import klayout.db as db
 import pytest
 
 from stelvo import generate, spec, template, template_check
+
+ROOT = spec.ROOT
 
 
 def run_generate(*args):
@@ -85,3 +88,13 @@ def test_bias_written_and_held_to_the_template(tmp_path):
     result = run_generate("--out", str(tmp_path), "stv_bias")
     assert result.returncode == 0, result.stderr
     assert template_check.check_gds(tmp_path / "stv_bias.gds") == []
+
+
+def test_pcells_load_while_another_generator_holds_the_kit_temp_names(tmp_path):
+    """The kit writes its preprocessed PCell modules to fixed names in the temp folder; a name taken by another
+    process (here a folder in its place) must not stop a generator."""
+    (tmp_path / "via_stack_code_pre.py").mkdir()
+    run = subprocess.run([sys.executable, "-c", "from stelvo.layout import kit; kit.load_library()"], cwd=ROOT,
+                         env={**os.environ, "TMPDIR": str(tmp_path)}, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr[-2000:]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["via_stack_code_pre.py"]

@@ -4,7 +4,9 @@ Each device is drawn by the kit's PCell and kept as its own static cell, so the 
 """
 import os
 import pathlib
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -33,7 +35,16 @@ def load_library():
             raise KitError(f"kit PCells not found: missing folder {path}")
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's library writes each preprocessed PCell module to one fixed name in the temp folder and deletes
+    # it after the import, so two generators starting together (signoff's faults, make -j) delete each other's
+    # file. Each import gets a temp folder of its own.
+    shared_temp = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="stelvo-pycells-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared_temp
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise KitError(f"library {LIBRARY} did not register from {kit_python}")
