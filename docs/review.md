@@ -1,8 +1,9 @@
 # Stelvo review table
 
-One row per finding of the design review of the plan ("Design review of the Stelvo plan"), naming the test or
-run that shows its fix and the result. A finding whose fix a later issue builds says so; its part stands in
-signoff/pending. The second review's cases are in doc/design_review.rst.
+One row per finding of "Design review of the Stelvo plan" (its first table, and its section "Review of the
+first results"), naming the test or run that shows its fix and the result. A finding whose fix a later issue
+builds says so; its part stands in signoff/pending. The second review's cases are in doc/design_review.rst, and
+the parts that the issue "Use case 1, proof" added are at the end.
 
 | id | finding | fix | test or run | result |
 |---|---|---|---|---|
@@ -13,8 +14,33 @@ signoff/pending. The second review's cases are in doc/design_review.rst.
 | B3, L3 | headroom budget at the wrong VBE; no cold corner | settled tail node >= 0.20 V; make cold at ss, wcs, 1.35 V, -40 C, with its own Liberty | `make cold` (signoff/stelvo_cold.toml), rows latch_tail_node and mux2_tail_node | `make cold` on commit 25eba5a (fresh clone): SIGNOFF PASS. Lowest settled tail node 253.2 mV at ss -40 C, 1.35 V (both cells), 314.3 mV at tt 1.35 V |
 | O4, L5 | stv_xor_sym conducts from VB1 = VCC - 0.40 V | stv_xor_sym type I throughout, VB1 = VCC - 0.20 V | none yet | not built (pending: brief:stv_xor_sym) |
 | O5, B4, L5 | line driver followers have no room; VCE past BVCEO | type I 200 mV pre-stage; line at VCC - VBE and VCC - 0.20 - VBE; VCE limit 1.40 V in the spec file | none yet | not built (pending: brief:stv_buf_ls) |
-| L1 | the kit's KLayout LVS exits 0 on a mismatch; run_drc.py --mp > 1 goes on after a crash | verdict from the log; sweep with --mp 1 | none yet | not built (pending: brief:lvs-klayout, brief:abutment-sweep) |
+| L1 | the kit's KLayout LVS exits 0 on a mismatch; run_drc.py --mp > 1 goes on after a crash | verdict from the deck's log; a missing, empty or unparsed log, an extraction-only run and a missing or empty netlist fail; [[fault]] entries that use `make lvs-klayout` | tests/test_lvs_klayout.py (logs with a mismatch, without the match line, garbled, empty, cut short, of another netlist, of an extraction-only run; the three cells; the three fault patches); the *_klayout [[fault]] entries of signoff/stelvo.toml | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): the three cells match in the kit's deck, and `make lvs-klayout` fails on each of the three fault patches (faults check, *_klayout entries). The run_drc.py sweep is dropped (R5 below): abutment goes through signoff as array cells (pending: brief:abutment-arrays) |
 | B1 | CI would take 3.6 h on 2 cores | 3 x 3 grids, both edges per transient, one bisection of fixed count, one GDS for the abutment sweep, run counts printed | .ci/run wall time; benchmarks/time_char.sh | .ci/run on a fresh clone of commit 25eba5a: 4 min 4 s wall, 13 min CPU on 8 cores (58 ngspice runs in `make char`, 208 tests, SIGNOFF PASS). `make char` alone: 375 s with 2 workers, 112 s with 8 (benchmarks/time_char.sh, issue "Use case 1, models"). .ci/run itself was not timed on 2 cores |
 | B2 | the +-15% current band is used up by process | band +-20% | the locked rows latch_current and mux2_current (640..960 uA) at 1.35, 1.50, 1.65 V | cell current from VCC on extracted netlists (`make signoff`, `make cold`, issue "Use case 1, bias"): 696.5 uA (ss 125 C, 1.35 V) to 844.1 uA (tt, 1.65 V), 719.5 to 776.8 uA at ss -40 C: -12.9 % to +5.5 % of 800 uA, inside +-20 %. The swing stays 372.0 to 414.9 mV because stv_bias holds I_T * R_L, not I_T |
 | B5 | issues too large | one cell or one tool per issue; `signoff run --only` while working | issue sizes | followed in the issue plan |
 | L (below the bar) | stv_div2 start state on the master is overwritten | start state on the slave | none yet | not built (pending: brief:stv_div2) |
+
+## Review of the first results
+
+| id | finding | fix | test or run | result |
+|---|---|---|---|---|
+| R1 | extracted and schematic delays differ by 25 to 43 % | locked rows latch_delay_agreement and mux2_delay_agreement (20 %); core layout reworked | the command benches latch_agreement and mux2_agreement | not built (pending: stelvo*:spec:*_delay_agreement, brief:agreement) |
+| R2 | the swing leaves its band under mismatch at both supply ends | locked mismatch rows; stv_bias mended | the eight *_mismatch_* rows, 30 samples at tt | not built: the levels benches print no least or greatest figure yet (pending: stelvo*:spec:latch_*_mismatch_*, stelvo*:spec:mux2_*_mismatch_*) |
+| R3 | no corner reaches the fast extreme | ff_cold corner in `make cold` with its Liberty | `make cold` | the corner is in the locked cold limits; its Liberty is not built, and at ff_cold, 1.65 V latch_levels finds no operating point (`make cold` in this issue; pending: stelvo_cold:liberty:run, stelvo_cold:spec:latch_swing and the rows beside them) |
+| R4 | rows that share a rail fail NBL.b | half of each spacing rule from the top and bottom edges; stv_stack under signoff | the array cell stv_stack | not built (pending: brief:abutment-arrays) |
+| R5 | the plan's own abutment sweep repeats signoff | arrays listed as cells | the array cells stv_abut and stv_stack | the own sweep is dropped from the plan and the pending list; the arrays are not built (pending: brief:abutment-arrays) |
+| R6 | arrays would fail the checks that every listed cell gets | each array with a LEF, verilog = "", fixture = "" and a DC bench | the arrays under `signoff run` | not built (pending: brief:abutment-arrays) |
+| R7 | the port-direction check repeated signoff's liberty check | compare the xschem symbol and schematic with the LEF only | tests/test_port_directions.py; `make port-directions` in `make check` | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): stv_latch 9, stv_mux2 11 and stv_bias 3 ports agree |
+| R8 | the layout rework breaks the fault patches | the issue "agreement" carries the three faults over | the faults check of `signoff run` on every landing | the three patches and their [[fault]] entries exist and are caught (rows below); a patch that no longer applies fails the faults check. The rework is not done yet (issue "Use case 1, agreement") |
+| R9 | no plain deck can name a tail source in an rc extraction | the rail bench as a command bench over $SIGNOFF_NETLIST | ser2_rails | not built (pending: stelvo*:spec:ser2_*, brief:rail-bench) |
+| R10 | three issues were larger than three hours | split into smaller issues | issue sizes | followed in the issue plan |
+| R11 | a failing kit LVS fails `make check` whatever the pending list says | project rows lvs-klayout:CELL, printed as open; a row whose cell matches fails | tests/test_lvs_klayout.py (judge and the command line) | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): every cell matches, so signoff/pending holds no lvs-klayout row. stv_bias matches since its schematic carries the ntap1 and gives QB's LVS line as Nx = 8, m = 1 |
+
+## Use case 1, proof
+
+| part | test or run | result |
+|---|---|---|
+| three planted faults (tests/faults/: stv_mux2 with A, A_N and S, S_N swapped in the generator; stv_latch with the lane from Q3's base to Q not drawn; the stv_latch tails drawn at W = 20.22 um against 20 um) | [[fault]] entries in signoff/stelvo.toml, each building only the patched cell's GDS; the same patches under `make lvs-klayout` and in tests/test_lvs_klayout.py | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): caught by lvs:stv_mux2, lvs:stv_latch (Q3's base a net of its own) and lvs:stv_latch (W = 20.22 against 20 um), and each also by `make lvs-klayout` ("Netlists don't match") |
+| `make lvs-klayout` | tests/test_lvs_klayout.py; `make check` | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): stv_latch, stv_mux2 and stv_bias match |
+| port directions | tests/test_port_directions.py; `make check` | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): stv_latch 9, stv_mux2 11 and stv_bias 3 ports agree |
+| `make` installs the missing Python packages | tests/test_python_packages.py; .ci/run has no pip line | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing), with scipy and matplotlib uninstalled beforehand: `make` installed both |
