@@ -170,8 +170,8 @@ def datasheet(cell, runs, rows, data, commit):
     lines += ["", "## Area", "", "| cell | area (um2) | source |", "|---|---|---|",
               f"| {cell} | {area:.2f} | signoff figure {cell}.area_um2 |",
               f"| {kit} | {kit_area(kit):.2f} | the kit's sg13g2_stdcell LEF SIZE |", ""]
-    lines += timing_lines(cell, corner_libs(), commit)
     pending = pending_model_rows()
+    lines += timing_lines(cell, libs_at_hand(corner_libs(), pending), commit)
     if pending:
         lines += ["## Not in this datasheet yet", "",
                   "Timing at a corner needs that corner's Liberty. signoff/pending holds:", ""]
@@ -188,6 +188,19 @@ def corner_libs():
     found = {name: ROOT / corner.lib[0] for name, corner in corners.items() if corner.lib}
     if not found:
         raise DatasheetError("no corner of the limits files names a lib")
+    return found
+
+
+def libs_at_hand(libs, pending):
+    """The corners whose Liberty exists. A missing one is left out only where a pending row names its file."""
+    found = {}
+    for corner, lib in libs.items():
+        if lib.is_file():
+            found[corner] = lib
+            continue
+        name = lib.relative_to(ROOT) if lib.is_relative_to(ROOT) else lib
+        if not any(str(name) in reason for _key, reason in pending):
+            raise DatasheetError(f"corner {corner}: no Liberty {name}, and no pending row names it")
     return found
 
 
@@ -237,7 +250,10 @@ def pending_model_rows(path=ROOT / "signoff" / "pending"):
     for line in path.read_text().splitlines():
         key = line.split(None, 1)[0] if line.strip() else ""
         if key.split(":")[1:2] in (["liberty"], ["arcs"], ["logic"]):
-            rows.append(line.split(None, 1))
+            row = line.split(None, 1)
+            if len(row) != 2:
+                raise DatasheetError(f"{path}: row {key} has no reason")
+            rows.append(row)
     return rows
 
 
@@ -247,7 +263,11 @@ def load_run(name):
     report = folder / "report.json"
     if not report.exists():
         raise DatasheetError(f"missing file {report}")
-    return values, json.loads(report.read_text()).get("figures", {})
+    try:
+        figures = json.loads(report.read_text()).get("figures", {})
+    except (json.JSONDecodeError, AttributeError):
+        raise DatasheetError(f"{report}: not a signoff report") from None
+    return values, figures
 
 
 def main(argv=None):

@@ -119,6 +119,8 @@ def tt_corner_lines():
 
 def deck(cell, netlist, table, data):
     """The ngspice deck for one cell and table."""
+    if not pathlib.Path(netlist).is_file():
+        raise FunctionCheckError(f"{cell}: no netlist {netlist}")
     cell_spec = spec.cell(data, cell)
     vcc = data["supply"]["vcc_nom_v"]
     vee = data["supply"]["vee_v"]

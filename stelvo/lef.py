@@ -150,7 +150,10 @@ def write_lef(gds_path, lef_path, name, data=None):
     if not gds_path.exists():
         raise LefError(f"{name}: missing GDS {gds_path}")
     layout = db.Layout()
-    layout.read(str(gds_path))
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{gds_path}: unreadable GDS: {error}") from None
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds_path}: no cell named {name}")

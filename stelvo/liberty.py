@@ -33,6 +33,10 @@ class LibertyError(Exception):
     pass
 
 
+class NoAreaReport(LibertyError):
+    pass
+
+
 def corner_file_name(corner):
     """stelvo_tt_1p50V_27C, stelvo_ss_1p35V_m40C: as the limits files name the Liberty of each corner (by
     process, supply and temperature; a minus sign is m)."""
@@ -61,13 +65,20 @@ def area_from_reports(cell, root=ROOT):
     found = []
     for report in (pathlib.Path(root) / "build" / "signoff").glob("*/report.json"):
         try:
-            figures = json.loads(report.read_text()).get("figures", {})
-        except json.JSONDecodeError:
-            continue
+            content = json.loads(report.read_text())
+        except json.JSONDecodeError as error:
+            raise LibertyError(f"{report}: garbled JSON: {error}") from None
+        if not isinstance(content, dict):
+            raise LibertyError(f"{report}: not a signoff report (no JSON object)")
+        figures = content.get("figures", {})
         if f"{cell}.area_um2" in figures:
-            found.append((report.stat().st_mtime, float(figures[f"{cell}.area_um2"])))
+            try:
+                area = float(figures[f"{cell}.area_um2"])
+            except (TypeError, ValueError):
+                raise LibertyError(f"{report}: figure {cell}.area_um2 is no number") from None
+            found.append((report.stat().st_mtime, area))
     if not found:
-        raise LibertyError(f"no build/signoff/*/report.json holds {cell}.area_um2: run signoff's lvs, or pass --area")
+        raise NoAreaReport(f"no build/signoff/*/report.json holds {cell}.area_um2: run signoff's lvs, or pass --area")
     return max(found)[1]
 
 
@@ -86,7 +97,7 @@ def area_of(cell, root=ROOT):
     """(um2, where it came from)."""
     try:
         return area_from_reports(cell, root), "signoff's CELL.area_um2 (build/signoff/*/report.json)"
-    except LibertyError:
+    except NoAreaReport:
         return area_from_lef(cell, root), f"the SIZE of lef/{cell}.lef (no signoff report yet)"
 
 

@@ -4,6 +4,7 @@ Enough for what Stelvo reads back from its own Liberty (stelvo/verilog.py, the t
 text it cannot read.
 """
 import dataclasses
+import math
 import re
 
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([A-Za-z0-9_.!+\-*&|^\[\]:]+)|(\\\n)|([(){};,]))', re.S)
@@ -53,6 +54,8 @@ def unquote(word):
 def parse(text):
     """The top group (library)."""
     words = tokens(text)
+    if not words:
+        raise LibertyParseError("no library group: the text is empty")
     group, at = _group(words, 0)
     if at != len(words):
         raise LibertyParseError(f"text after the library group: {' '.join(words[at:at + 5])!r}")
@@ -60,15 +63,17 @@ def parse(text):
 
 
 def _args(words, at):
+    if at >= len(words):
+        raise LibertyParseError("the text ends where '(' is expected")
     if words[at] != "(":
         raise LibertyParseError(f"expected '(' at {' '.join(words[at:at + 5])!r}")
     args, at = [], at + 1
-    while words[at] != ")":
+    while at < len(words) and words[at] != ")":
         if words[at] != ",":
             args.append(unquote(words[at]))
         at += 1
-        if at >= len(words):
-            raise LibertyParseError("an argument list does not close")
+    if at >= len(words):
+        raise LibertyParseError("an argument list does not close")
     return args, at + 1
 
 
@@ -109,6 +114,9 @@ def values(group):
     if not rows:
         raise LibertyParseError(f"{group.kind} has no values")
     try:
-        return [[float(word) for word in re.split(r"[,\s]+", row.strip()) if word] for row in rows[0]]
+        table = [[float(word) for word in re.split(r"[,\s]+", row.strip()) if word] for row in rows[0]]
     except ValueError as error:
         raise LibertyParseError(f"{group.kind}: garbled values: {error}") from None
+    if not all(math.isfinite(value) for row in table for value in row):
+        raise LibertyParseError(f"{group.kind}: garbled values: {', '.join(rows[0])!r} holds no finite number")
+    return table

@@ -12,7 +12,7 @@ import pathlib
 import re
 import tomllib
 
-from stelvo.spec import ROOT
+from stelvo.spec import NUMBER, ROOT
 
 LIMITS = ROOT / "signoff" / "stelvo.limits.toml"
 COLD_LIMITS = ROOT / "signoff" / "stelvo_cold.limits.toml"
@@ -34,6 +34,28 @@ class Corner:
     lib: tuple = ()
 
 
+FIELDS = {"name": str, "process": str, "vdd": NUMBER, "temp": NUMBER, "res": str, "cap": str, "hbt": str,
+          "lib": list}
+DEFAULTS = {"res": "typ", "cap": "typ", "hbt": "typ", "lib": []}
+
+
+def read_corner(entry, path):
+    """The Corner of one [[corner]] table, its keys and value types checked."""
+    where = f"{path}: [[corner]] {entry.get('name', '')}".rstrip()
+    values = {}
+    for key, wanted in FIELDS.items():
+        if key not in entry and key not in DEFAULTS:
+            raise NgspiceSetupError(f"{where} lacks '{key}'")
+        value = entry.get(key, DEFAULTS.get(key))
+        # bool is an int in Python; a corner's number is never a bool.
+        garbled = isinstance(value, bool) or not isinstance(value, wanted)
+        if garbled or (key == "lib" and not all(isinstance(item, str) for item in value)):
+            raise NgspiceSetupError(f"{where}: key {key} has a garbled value {value!r}")
+        values[key] = value
+    return Corner(values["name"], values["process"], float(values["vdd"]), float(values["temp"]), values["res"],
+                  values["cap"], values["hbt"], tuple(values["lib"]))
+
+
 def load(path=LIMITS):
     """{name: Corner} of one limits file."""
     path = pathlib.Path(path)
@@ -41,16 +63,17 @@ def load(path=LIMITS):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise NgspiceSetupError(f"{path}: missing file") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise NgspiceSetupError(f"{path}: garbled TOML: {error}") from None
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise NgspiceSetupError(f"{path}: corner is not an array of tables ([[corner]])")
     found = {}
-    for entry in data.get("corner", []):
-        try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                          entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
-                                          tuple(entry.get("lib", ())))
-        except KeyError as error:
-            raise NgspiceSetupError(f"{path}: a [[corner]] lacks {error}") from None
+    for entry in entries:
+        corner = read_corner(entry, path)
+        if corner.name in found:
+            raise NgspiceSetupError(f"{path}: corner {corner.name} is named twice")
+        found[corner.name] = corner
     if not found:
         raise NgspiceSetupError(f"{path}: no [[corner]]")
     return found
@@ -94,7 +117,8 @@ def model_lines(corner):
 # ngspice goes on after these and may still exit 0, so a run's output is searched for them.
 TROUBLE = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"^\s*error\b", r"^\s*\.?meas\w*\b.*\bfailed", r"checkvalid", r"no simulations run", r"timestep too small",
-    r"simulation\(s\) aborted", r"could not find a valid modelname", r"unknown subckt", r"^\s*fatal")]
+    r"simulation\(s\) aborted", r"simulation interrupted", r"could not find a valid modelname", r"unknown subckt",
+    r"^\s*fatal")]
 
 
 def trouble_line(output):

@@ -90,6 +90,8 @@ def load(path=DEFAULT_PATH):
         text = path.read_text()
     except FileNotFoundError:
         raise SpecError(f"{where}: missing file") from None
+    except UnicodeDecodeError as error:
+        raise SpecError(f"{where}: garbled TOML: {error}") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -58,6 +58,9 @@ def check_rails(layout, cell, tpl, width):
     return problems
 
 
+STACK_VIAS = ("Via1", "Via2", "Via3", "Via4")
+
+
 def via_xs(layout, cell, via, band):
     region = lef.layer_region(layout, cell, via) & band
     return sorted({round(um(b.center().x, layout.dbu), 3) for b in region.each()
@@ -69,8 +72,10 @@ def check_stacks(layout, cell, tpl, width, net, y0, y1):
     problems = []
     band = band_box(0, y0, width, y1, layout.dbu)
     limit = tpl.via_stack_pitch_max
-    for via in ("Via1", "Via2", "Via3", "Via4"):
+    found = {}
+    for via in STACK_VIAS:
         xs = via_xs(layout, cell, via, band)
+        found[via] = set(xs)
         if not xs:
             problems.append(f"{net} rail has no {via}")
             continue
@@ -78,6 +83,10 @@ def check_stacks(layout, cell, tpl, width, net, y0, y1):
         if max(gaps) > limit + TOL:
             problems.append(f"{net} rail {via} stacks are {max(gaps):.3f} um apart (at most {limit} um, "
                             f"counting each side twice for abutment)")
+    for x in sorted(set().union(*found.values())):
+        lacking = [via for via in STACK_VIAS if x not in found[via]]
+        if lacking:
+            problems.append(f"{net} rail stack at x {x:.3f} lacks {', '.join(lacking)}")
     return problems
 
 
@@ -107,6 +116,9 @@ def check_substrate_strip(layout, cell, tpl, width):
     box = tap.bbox().to_dtype(dbu)
     if box.left > tpl.width_pitch + TOL or box.right < width - tpl.width_pitch - TOL:
         return [f"ptap1 strip spans x {box.left:.3f}..{box.right:.3f}, not the full width {width:.3f}"]
+    pieces = tap.merged().count()
+    if pieces != 1:
+        return [f"ptap1 strip under the VEE rail is in {pieces} pieces, not one over the full width"]
     return []
 
 
@@ -171,11 +183,26 @@ def check_metal4(layout, cell, tpl, width):
     if not stray.is_empty():
         problems.append(f"Metal4 outside the pins and rail bands at {stray.bbox().to_dtype(dbu)}")
     for box in (metal4 & rails).each():
-        x = um(box.bbox().center().x, dbu)
+        pad = box.bbox().to_dtype(dbu)
+        x = pad.center().x
         k = x / tpl.rail_pad_pitch
         if abs(k - round(k)) > TOL:
             problems.append(f"Metal4 rail pad at x {x:.3f} is not between the pin tracks (x = 0.96 k)")
+        elif reaches_a_pin_track(pad, tpl, width):
+            problems.append(f"Metal4 rail pad at x {pad.left:.3f}..{pad.right:.3f} reaches a pin track")
     return problems
+
+
+def reaches_a_pin_track(pad, tpl, width):
+    """Whether a rail pad overlaps the x span of a pin on any track."""
+    half = tpl.pin_width / 2
+    track = 0
+    while tpl.pin_track_x(track) - half < width:
+        x = tpl.pin_track_x(track)
+        if pad.left < x + half - TOL and pad.right > x - half + TOL:
+            return True
+        track += 1
+    return False
 
 
 def read_gds(path):
@@ -299,7 +326,10 @@ def check_lef(path, data=None, gds_path=None):
         if not covers(macro["obs"].get(layer, []), (0, 0, width, height)):
             problems.append(f"OBS on {layer} does not cover the whole box")
     if gds_path is not None:
-        problems += check_lef_against_gds(macro, gds_path, tpl)
+        try:
+            problems += check_lef_against_gds(macro, gds_path, tpl)
+        except lef.LefError as error:
+            problems.append(str(error))
     return [f"{path.name}: {p}" for p in problems]
 
 
@@ -335,6 +365,8 @@ def check_lef_against_gds(macro, gds_path, tpl):
     dbu = layout.dbu
     lef_metal4 = [r for pin in macro["pins"].values() for r in pin["layers"].get(tpl.pin_layer, [])]
     problems = []
+    if macro.get("name") != cell.name:
+        problems.append(f"MACRO {macro.get('name')} is not the GDS cell {cell.name}")
     width, height = lef.read_box(layout, cell)
     if abs(width - macro["size"][0]) > TOL or abs(height - macro["size"][1]) > TOL:
         problems.append(f"SIZE {macro['size']} differs from the GDS box ({width:.3f}, {height:.3f})")

@@ -1,7 +1,8 @@
 """The signoff benches of benches/ and their runner, stelvo/benchrun.py (issue "Use case 1, bias").
 
 - The runner fails, naming the bench, on a missing figure, a garbled line, a failed measure, a missing vector,
-  a missing netlist and an unknown corner.
+  a missing netlist, an unknown corner, and an ngspice that is missing or exits non-zero (a fake ngspice on a
+  tmp PATH).
 - The decks' .param levels and sizes are those of spec/electrical.toml.
 - Each figure kind is compared once with a hand calculation or a second simulation, at tt, 27 C, 1.50 V, on
   the schematic netlists of stv_bias, stv_latch and stv_mux2 (exported here by xschem). tail_ua is also
@@ -20,6 +21,7 @@ import subprocess
 import pytest
 
 from stelvo import benchrun, spec
+from tests.test_ngspice import fake_ngspice
 
 DATA = spec.load()
 ROOT = spec.ROOT
@@ -92,6 +94,24 @@ def test_runner_fails_on_missing_deck(tmp_path):
 def test_runner_fails_on_unknown_corner(tmp_path):
     with pytest.raises(benchrun.BenchError, match="^bias_ref: unknown corner 'ff'"):
         benchrun.run(BENCHES / "bias_ref.sp", [STANDIN], "ff", VDD, tmp_path)
+
+
+def test_runner_reads_a_fake_ngspice(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, tmp_path, "vcc_v = 1.500000e+00\n")
+    assert benchrun.run(CASES / "bench_vdd_echo.sp", [], "tt", VDD, tmp_path) == {"vcc_v": [1.5]}
+
+
+def test_runner_fails_when_ngspice_exits_nonzero(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, tmp_path, "vcc_v = 1.500000e+00\n", exit_code=1)
+    with pytest.raises(benchrun.BenchError, match="^bench_vdd_echo: ngspice exited 1; see .*run.log$"):
+        benchrun.run(CASES / "bench_vdd_echo.sp", [], "tt", VDD, tmp_path)
+
+
+def test_runner_fails_without_ngspice(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty_bin"))
+    with pytest.raises(benchrun.BenchError, match="^bench_vdd_echo: ngspice is not on PATH"):
+        benchrun.run(CASES / "bench_vdd_echo.sp", [], "tt", VDD, tmp_path)
 
 
 @pytest.mark.parametrize("text, message", [

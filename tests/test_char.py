@@ -7,6 +7,9 @@
   netlist and a missing corner each fail with a message.
 - The delay measure against a hand value: 1 kOhm into 100 fF, 0.69 RC = 69.3 ps, within 2 % (one ngspice run).
 - Setup push-out: just past the limit fails, just inside passes, for a negative far delay too.
+- The setup and hold search with the verdict at each gap chosen by the test: it fails when both ends of its
+  window pass or both fail. The hold glitch is the larger move of Q and Q_N, and a grid point's least swing is
+  the smallest of the pins', each in both orders.
 - Charge against a hand integral; energy's sign and slope, and leakage, against hand figures from the committed
   Liberty (lib/stelvo_tt_1p50V_27C.lib).
 The second simulation of a Liberty delay with another time step is in test_liberty.py.
@@ -197,6 +200,103 @@ def test_setup_push_out_limit(far):
     limit = setup_hold.pushed_out(far)
     assert limit - far == pytest.approx(max(0.1 * abs(far), 2e-12))
     assert limit > far
+
+
+# Setup and hold search, with the verdict at each gap chosen by the test
+
+class VerdictPool:
+    """Stands in for runner.Pool: each run writes a wrdata file of time alone, and no deck is made."""
+
+    def __init__(self, folder):
+        self.folder, self.names = folder, []
+
+    def run(self, name, deck_text, count_as):
+        self.names.append(name)
+        path = self.folder / f"{name}.txt"
+        path.write_text("time\n0\n1e-6\n")
+        return path, ""
+
+
+def gap_of(inst, kind):
+    data, clock = (event.at_s for event in inst.events)
+    return clock - data if kind == "setup" else data - clock
+
+
+def search(works, monkeypatch, tmp_path):
+    def judge(waves, inst, kind, rises, mid, swing, far_delay=None):
+        if far_delay is None:
+            return True, 10e-12
+        return works(gap_of(inst, kind)), 0.0
+
+    monkeypatch.setattr(setup_hold, "judge", judge)
+    pool = VerdictPool(tmp_path)
+    result = setup_hold.run(pool, "stv_latch", corners.get("tt"), {}, spec.load(), plan.LOADS_F[0], "sh")
+    return result, pool
+
+
+def test_setup_hold_search_converges_on_the_chosen_gap(monkeypatch, tmp_path):
+    result, pool = search(lambda gap: gap >= 30e-12, monkeypatch, tmp_path)
+    resolution = (setup_hold.HIGH_S - setup_hold.LOW_S) / 2 ** setup_hold.STEPS
+    for key in ("setup_rise_s", "setup_fall_s", "hold_rise_s", "hold_fall_s"):
+        assert 30e-12 <= result[key] < 30e-12 + resolution, key
+    assert len(pool.names) == result["runs"] == 1 + setup_hold.STEPS
+
+
+@pytest.mark.parametrize("works, message", [(lambda gap: True, "passes at LOW_S"), (lambda gap: False, "fails at HIGH_S")],
+                         ids=["passes everywhere", "fails everywhere"])
+def test_setup_hold_search_needs_a_failing_and_a_passing_end(works, message, monkeypatch, tmp_path):
+    with pytest.raises(CharError, match=message):
+        search(works, monkeypatch, tmp_path)
+
+
+# Hold glitch, the larger move of Q and Q_N
+
+def held_waves(inst, old, q_share, q_n_share, low=1.1, high=1.5):
+    """Q held at the old level and Q_N at the other; each moves its share of the swing towards the other level
+    and back, 100 ps after D moves."""
+    time = np.arange(0, 5e-9, 1e-12)
+    centre = inst.events[0].at_s + 100e-12
+    bump = np.interp(time, [centre - 20e-12, centre - 5e-12, centre + 5e-12, centre + 20e-12], [0, 1, 1, 0])
+    towards = 1 if old == 0 else -1
+    q_level, q_n_level = (low, high) if old == 0 else (high, low)
+    return wv.Waves(time, {f"v(q_{inst.name})": q_level + towards * q_share * (high - low) * bump,
+                           f"v(q_n_{inst.name})": q_n_level - towards * q_n_share * (high - low) * bump})
+
+
+@pytest.mark.parametrize("rises", [True, False])
+@pytest.mark.parametrize("larger_on_q", [True, False])
+def test_hold_glitch_is_the_larger_move_of_q_and_q_n(rises, larger_on_q):
+    inst = setup_hold.instance("hold", rises, 50e-12, "g")
+    old = 0 if rises else 1
+    for share, works in ((setup_hold.GLITCH + 0.002, False), (setup_hold.GLITCH - 0.002, True)):
+        shares = (share, 0.1) if larger_on_q else (0.1, share)
+        ok, figure = setup_hold.judge(held_waves(inst, old, *shares), inst, "hold", rises, 1.3, 0.4)
+        assert ok == works and figure == pytest.approx(share, rel=1e-6)
+
+
+# Least swing of a grid point
+
+def point_waves(inst, moved):
+    """Y rises by moved volts 50 ps after A; both VCC sources deliver a steady 1 mA."""
+    time = np.arange(0, 3.1e-9, 1e-12)
+    start = plan.event_at(inst, 0) + 50e-12
+    steady = np.full(time.size, -1e-3)
+    return wv.Waves(time, {"v(y_x)": 1.1 + moved * np.clip((time - start) / 50e-12, 0, 1),
+                           "i(vcc_x)": steady, "i(vccb_x)": steady,
+                           "i(va_x)": np.zeros(time.size), "i(va_n_x)": np.zeros(time.size)})
+
+
+@pytest.mark.parametrize("order", [("A", "A_N"), ("A_N", "A")])
+def test_point_takes_the_least_swing_of_the_pins(order):
+    # A swings 200 mV and A_N 600 mV, so an output edge must move at least 100 mV.
+    swings = {"A": (1.3, 1.5), "A_N": (0.9, 1.5)}
+    levels = {pin: swings[pin] for pin in order}
+    inst = plan.Instance("x", {"A": 0}, (plan.Event("A", 1, True),), (plan.Measure(0, "A", (("Y", True),)),))
+    found = measure.point(point_waves(inst, 0.15), [inst], {}, levels, 1.5, 50e-12, 2e-15)
+    (name, delay, _), = found["arcs"][("Y", "A", True)]
+    assert name == "x" and delay == pytest.approx(75e-12, abs=0.1e-12)
+    with pytest.raises(CharError, match="at least 100 mV"):
+        measure.point(point_waves(inst, 0.09), [inst], {}, levels, 1.5, 50e-12, 2e-15)
 
 
 # The delay measure against 0.69 RC, in ngspice

@@ -1,10 +1,12 @@
 """The datasheet writer: it reads signoff's values.csv, shows the least and greatest value per corner and
-supply, takes the kit cell's area from the kit's LEF, and fails on a missing or garbled input."""
+supply, takes the kit cell's area from the kit's LEF, lists signoff/pending's Liberty rows, and fails on a
+missing or garbled input."""
+import functools
 import pathlib
 
 import pytest
 
-from stelvo import datasheet
+from stelvo import datasheet, spec
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -80,6 +82,24 @@ def test_pending_model_rows_are_read(tmp_path):
         datasheet.pending_model_rows(tmp_path / "none")
 
 
+def test_sheet_lists_the_pending_liberty_rows(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("stelvo_cold:liberty:run          not built: the ff_cold Liberty\n"
+                       "brief:stv_tie                    not built: type I constant 1 and 0\n")
+    monkeypatch.setattr(datasheet, "pending_model_rows", functools.partial(datasheet.pending_model_rows, pending))
+    # The committed tt Liberty alone: the other corners' timing is not what this test is about.
+    monkeypatch.setattr(datasheet, "corner_libs", lambda: {"tt": spec.ROOT / "lib" / "stelvo_tt_1p50V_27C.lib"})
+    names = datasheet.CELL_ROWS["stv_latch"] + datasheet.SHARED_ROWS
+    values = {name: {("tt", 1.5): [1.0, 2.0]} for name in names}
+    rows = {name: {"unit": "mV", "min": 0.5} for name in names}
+    runs = [("stelvo", "make signoff", values, {"stv_latch.area_um2": 495.33})]
+    sheet = datasheet.datasheet("stv_latch", runs, rows, spec.load(), "c05e316")
+    assert "## Not in this datasheet yet" in sheet
+    assert "- stelvo_cold:liberty:run: not built: the ff_cold Liberty" in sheet.splitlines()
+    assert "stv_tie" not in sheet
+    assert "| latch_swing | mV | >= 0.5 | tt | 1 to 2 | stelvo |" in sheet.splitlines()
+
+
 def test_kit_delays_against_the_issue():
     # The issue "Use case 1, models" gives 148 ps (sg13g2_dlhq_1 D to Q) and 97 ps (sg13g2_mux2_1 A to Y) at
     # 10 fF, 50 ps slew, typical 1.50 V: the larger of rise and fall.
@@ -88,3 +108,32 @@ def test_kit_delays_against_the_issue():
     mux = libtiming.arc_delays(datasheet.kit_lib("tt"), "sg13g2_mux2_1", "X", "A0", 0.05, 0.01)
     assert max(latch) * 1000 == pytest.approx(148, abs=0.5)
     assert max(mux) * 1000 == pytest.approx(97, abs=0.5)
+
+
+def test_a_pending_row_without_a_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("stelvo_cold:liberty:run\n")
+    with pytest.raises(datasheet.DatasheetError, match="row stelvo_cold:liberty:run has no reason"):
+        datasheet.pending_model_rows(path)
+
+
+def test_a_missing_liberty_is_left_out_only_when_a_pending_row_names_it(tmp_path):
+    present = spec.ROOT / "lib" / "stelvo_tt_1p50V_27C.lib"
+    absent = spec.ROOT / "lib" / "stelvo_nokit_1p65V_m40C.lib"
+    libs = {"tt": present, "ff_cold": absent}
+    named = [["stelvo_cold:liberty:run", "not built: lib/stelvo_nokit_1p65V_m40C.lib"]]
+    assert datasheet.libs_at_hand(libs, named) == {"tt": present}
+    other = [["stelvo_cold:liberty:run", "not built: lib/stelvo_ff_1p65V_m40C.lib"]]
+    with pytest.raises(datasheet.DatasheetError, match="corner ff_cold: no Liberty lib/stelvo_nokit_1p65V_m40C.lib"):
+        datasheet.libs_at_hand(libs, other)
+
+
+def test_a_garbled_report_fails_and_names_it(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / "signoff" / "stelvo"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text((CASES / "values_good.csv").read_text())
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    for text in ("{ cut", "[1, 2]"):
+        (folder / "report.json").write_text(text)
+        with pytest.raises(datasheet.DatasheetError, match="report.json: not a signoff report"):
+            datasheet.load_run("stelvo")

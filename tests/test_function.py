@@ -1,10 +1,12 @@
 """The function tables of stv_latch and stv_mux2 on their exported simulation netlists (stelvo/function_check.py).
 
-tt, 27 C, VCC nominal, ideal VBIAS. One ngspice run a table, one thread a run, run folders under tmp.
+tt, 27 C, VCC nominal, ideal VBIAS. One ngspice run a table, one thread a run, run folders under tmp. A run
+whose ngspice writes no log fails (a fake ngspice on a tmp PATH).
 """
 import pytest
 
 from stelvo import function_check, spec
+from tests.test_ngspice import fake_ngspice
 
 DATA = spec.load()
 CELLS = sorted(function_check.TABLES)
@@ -46,8 +48,17 @@ def test_latch_without_cross_coupling_fails_hold_rows(netlist_dir, workdir):
 
 
 def test_missing_netlist_raises(workdir):
-    with pytest.raises(function_check.FunctionCheckError):
+    with pytest.raises(function_check.FunctionCheckError, match="no netlist .*no_such.spice"):
         function_check.check("stv_mux2", workdir / "no_such.spice", workdir, data=DATA)
+
+
+@pytest.mark.parametrize("exit_code", [0, 1])
+def test_run_without_ngspice_log_raises(tmp_path, monkeypatch, exit_code):
+    fake_ngspice(monkeypatch, tmp_path, "Note: No compatibility mode selected!\n", exit_code)
+    netlist = tmp_path / "stv_mux2.spice"
+    netlist.write_text("* stand-in: the fake ngspice reads no deck\n")
+    with pytest.raises(function_check.FunctionCheckError, match=f"^stv_mux2: ngspice wrote no log .*exit {exit_code}"):
+        function_check.check("stv_mux2", netlist, tmp_path, data=DATA)
 
 
 def test_failed_or_missing_measure_raises():

@@ -3,8 +3,11 @@
 - From the characterisations in tests/cases/char (copies of a tt run), the Liberty has the pins, directions,
   complementary pins, functions, the latch group, VBIAS as an input with no timing, the pg_pins and the area;
   OpenSTA reads it with no warning and Yosys reads it.
-- A missing or garbled characterisation, a missing key, two cells of different grids and a missing area each
-  fail with a message.
+- A missing or garbled characterisation, a missing key, two cells of different grids, a missing area and a
+  garbled signoff report each fail with a message. The area is the newest report's, or the LEF's SIZE on a tree
+  with no report.
+- A Liberty file with a garbled value, a cut one and one with text after the library group each fail to parse
+  with a message.
 - The Verilog's specify delays are the Liberty's entries at 50 ps and 10 fF; $setuphold takes the larger of the
   rise and fall constraints, in both orders; Icarus compiles it.
 - Against a second simulation, on the committed lib/stelvo_tt_1p50V_27C.lib and build/extracted (make extract):
@@ -14,6 +17,7 @@
   VCC times the spec's current within 10 %.
 """
 import json
+import os
 import pathlib
 import re
 import shutil
@@ -142,14 +146,100 @@ def test_area_comes_from_the_newest_report(tmp_path):
         folder.mkdir(parents=True)
         (folder / "report.json").write_text(json.dumps({"figures": {"stv_latch.area_um2": area}}))
     older = tmp_path / "build" / "signoff" / "old" / "report.json"
-    import os
     os.utime(older, (1, 1))
     assert liberty.area_from_reports("stv_latch", root=tmp_path) == 495.33
+
+
+def report(root, name, content, mtime):
+    folder = root / "build" / "signoff" / name
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(content)
+    os.utime(folder / "report.json", (mtime, mtime))
+
+
+def test_newest_report_wins_over_a_larger_and_later_named_one(tmp_path):
+    report(tmp_path, "a_run", json.dumps({"figures": {"stv_latch.area_um2": 300.0}}), 2_000_000)
+    report(tmp_path, "b_run", json.dumps({"figures": {"stv_latch.area_um2": 495.33}}), 1_000_000)
+    assert liberty.area_from_reports("stv_latch", root=tmp_path) == 300.0
+
+
+def write_lef(root):
+    (root / "lef").mkdir()
+    (root / "lef" / "stv_latch.lef").write_text(
+        "VERSION 5.8 ;\nMACRO stv_latch\n  CLASS CORE ;\n  SIZE 12.500 BY 30.240 ;\nEND stv_latch\nEND LIBRARY\n")
+
+
+def test_area_of_a_tree_with_only_the_lef_is_its_size(tmp_path):
+    write_lef(tmp_path)
+    area, source = liberty.area_of("stv_latch", root=tmp_path)
+    assert area == pytest.approx(12.5 * 30.24)
+    assert source.startswith("the SIZE of lef/stv_latch.lef")
+
+
+@pytest.mark.parametrize("content", ['{"figures": {"stv_latch.area_um2": 4', "[495.33]"], ids=["cut", "no object"])
+def test_garbled_report_fails_and_names_it(tmp_path, content):
+    write_lef(tmp_path)
+    report(tmp_path, "good", json.dumps({"figures": {"stv_latch.area_um2": 495.33}}), 2_000_000)
+    report(tmp_path, "broken", content, 1_000_000)
+    for read in (liberty.area_from_reports, liberty.area_of):
+        with pytest.raises(liberty.LibertyError, match="broken/report.json"):
+            read("stv_latch", root=tmp_path)
+
+
+@pytest.mark.parametrize("value", ['"n/a"', "null", "[495.33]"])
+def test_an_area_figure_that_is_no_number_fails(tmp_path, value):
+    report(tmp_path, "odd", '{"figures": {"stv_latch.area_um2": ' + value + '}}', 1_000_000)
+    with pytest.raises(liberty.LibertyError, match="odd/report.json: figure stv_latch.area_um2 is no number"):
+        liberty.area_from_reports("stv_latch", root=tmp_path)
 
 
 def test_truncated_liberty_fails_to_parse(written):
     with pytest.raises(libparse.LibertyParseError, match="does not close"):
         libparse.parse(written.read_text()[:-200])
+
+
+SMALL_LIBERTY = """library (small) {
+  cell (one) {
+    area : 495.33;
+    pin (Y) {
+      timing () {
+        cell_rise (scalar) { values ("0.0123"); }
+      }
+    }
+  }
+}
+"""
+
+
+def small_table(text):
+    pin = libparse.parse(text).one("cell", "one").one("pin", "Y")
+    return libparse.values(pin.all("timing")[0].one("cell_rise", "scalar"))
+
+
+@pytest.mark.parametrize("good, bad, message", [('"0.0123"', '"0.01x3"', "garbled values"),
+                                                 ('"0.0123"', '"nan"', "garbled values"),
+                                                 ('"0.0123"', '"0.0123, -inf"', "garbled values"),
+                                                 ("495.33;", "49@5.33;", "line 3: cannot read")])
+def test_garbled_liberty_value_fails(good, bad, message):
+    assert small_table(SMALL_LIBERTY) == [[0.0123]]
+    with pytest.raises(libparse.LibertyParseError, match=message):
+        small_table(SMALL_LIBERTY.replace(good, bad))
+
+
+@pytest.mark.parametrize("after", ["}\n", "cell (two) { }\n", "area : 1;\n"])
+def test_text_after_the_library_group_fails(after):
+    with pytest.raises(libparse.LibertyParseError, match="text after the library group"):
+        libparse.parse(SMALL_LIBERTY + after)
+
+
+@pytest.mark.parametrize("text, message", [("", "text is empty"), ("  /* only a comment */\n", "text is empty"),
+                                           ("library", "ends where '\\(' is expected"),
+                                           ("library (", "argument list does not close"),
+                                           ("library (small) { cell (", "argument list does not close")],
+                         ids=["empty", "comment", "keyword", "open", "cut argument list"])
+def test_empty_or_cut_liberty_fails_with_a_message(text, message):
+    with pytest.raises(libparse.LibertyParseError, match=message):
+        libparse.parse(text)
 
 
 # Verilog

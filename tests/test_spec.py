@@ -1,5 +1,7 @@
 """spec/electrical.toml through stelvo/spec.py: the file loads, and a missing file, a missing key and a
 garbled value each fail with a message that names it."""
+import re
+
 import pytest
 
 from stelvo import spec
@@ -53,6 +55,25 @@ def test_garbled_toml_fails_and_names_the_file(tmp_path):
 def test_port_without_pin_type_fails(tmp_path):
     path = write_changed(tmp_path, 'D_N = "type2"\n', "")
     with pytest.raises(spec.SpecError, match="missing key cells.stv_latch.pin_types.D_N"):
+        spec.load(path)
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ('D_N = "type2"\n', 'D_N = "type2"\nE = "type2"\n', "cells.stv_latch.pin_types.E names no port"),
+    ('inputs = ["D", "D_N", "CK", "CK_N"]', 'inputs = ["D", "D_N", "CK", "CK_N", "E"]',
+     "cells.stv_latch.inputs names 'E', which is no port"),
+    ('outputs = ["Q", "Q_N"]', 'outputs = ["Q", "Q_N", "E"]', "cells.stv_latch.outputs names 'E', which is no port"),
+], ids=["pin_type", "input", "output"])
+def test_pin_that_names_no_port_fails(tmp_path, old, new, key):
+    path = write_changed(tmp_path, old, new)
+    with pytest.raises(spec.SpecError, match=f"^{re.escape(str(path))}: key {re.escape(key)}$"):
+        spec.load(path)
+
+
+def test_file_that_is_not_text_fails_and_names_it(tmp_path):
+    path = tmp_path / "electrical.toml"
+    path.write_bytes(b"\xff\xfe[supply]\n")
+    with pytest.raises(spec.SpecError, match="electrical.toml: garbled TOML"):
         spec.load(path)
 
 

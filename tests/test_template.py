@@ -6,12 +6,16 @@ builds them first.
 import glob
 import pathlib
 
+import klayout.db as db
 import pytest
 
 from stelvo import lef, template_check
 from tests import slice_fixture
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+PORTS = slice_fixture.PORTS_ON_TRACKS
+# Rail stacks on every other pad column, 1.92 um apart, so that one missing via opens a gap past the limit.
+SPARSE_STACKS = [0.96, 2.88, 4.80, 6.72, 8.64]
 
 
 def problems_of(tmp_path, **changes):
@@ -32,10 +36,42 @@ def test_frame_passes(tmp_path):
     ({"vbias_width": 0.79}, "VBIAS on Metal3 does not cover"),    # VBIAS 0.01 um narrow
     ({"extra_metal3_y": 2.40}, "other than VBIAS"),               # Metal3 in the VBIAS keep-out
     ({"stray_metal4": True}, "Metal4 outside the pins"),          # Metal4 that is no pin or pad
+    ({"boundary_height": 26.47}, "height 26.470 um is not 26.46"),
+    ({"boundary_height": 26.465}, "height 26.465 um"),
+    ({"tap_left": 0.49}, "ptap1 strip spans x 0.490"),
+    ({"tap_right": 0.49}, "ptap1 strip spans x 0.300..9.110"),
+    ({"pin_size": (0.49, 2.00)}, "pin D is 0.490 x 2.000 um"),
+    ({"pin_size": (0.48, 2.01)}, "pin D is 0.480 x 2.010 um"),
+    ({"pin_size": (0.47, 2.00)}, "pin D is 0.470 x 2.000 um"),
+    ({"pin_lift": 0.005}, "pin D is centred at y 13.235"),
+    ({"pin_shift": 0.005}, "pin D at x 0.485 is off the tracks"),
+    ({"ports_on_tracks": ["D", "D_N", "CK", "CK_N", "Q"]}, "pin Q_N: 0 labelled Metal4 pin shapes"),
+    ({"ports_on_tracks": PORTS + ["D"]}, "pin D: 2 labelled Metal4 pin shapes"),
+    ({"ports_on_tracks": PORTS + ["X"]}, "label X names no signal port"),
+    ({"ports_on_tracks": ["D", None, "D_N", "CK", "CK_N", "Q", "Q_N"]}, "pins D and D_N are not on adjacent"),
+    ({"ports_on_tracks": ["D_N", "D", "CK", "CK_N", "Q", "Q_N"]}, "pins D and D_N are not on adjacent"),
+    ({"ports_on_tracks": ["D", "D_N", "Q", "Q_N", "CK", "CK_N"]}, "input pin lies right of an output pin"),
+    ({"missing_via": ("VCC", "Via2", None)}, "VCC rail has no Via2"),
+    ({"stack_xs": SPARSE_STACKS, "missing_via": ("VEE", "Via3", 4.80)}, "VEE rail Via3 stacks are 3.840 um"),
+    ({"stack_xs": [0.96, 1.92, 2.88, 3.84, 4.805, 5.76, 6.72, 7.68, 8.64]}, "rail pad at x 4.805"),
+    ({"missing_via": ("VEE", "Via3", 4.80)}, "VEE rail stack at x 4.800 lacks Via3"),   # the others 1.92 apart
+    ({"tap_gap": (3.00, 3.01)}, "ptap1 strip under the VEE rail is in 2 pieces"),
+    ({"pad_width": 0.49}, "reaches a pin track"),                                       # 0.005 onto each track
 ])
 def test_just_past_each_number_fails(tmp_path, changes, words):
     problems = problems_of(tmp_path, **changes)
     assert any(words in p for p in problems), problems
+
+
+@pytest.mark.parametrize("changes", [
+    {"tap_left": 0.48, "tap_right": 0.48},
+    {"stack_xs": SPARSE_STACKS},
+    {"ports_on_tracks": ["D", "D_N", None, "CK", "CK_N", None, "Q", "Q_N"]},
+    {"width": 10.08},
+    {"pad_width": 0.48},
+])
+def test_just_inside_each_number_passes(tmp_path, changes):
+    assert problems_of(tmp_path, **changes) == []
 
 
 def test_stack_pitch_limit(tmp_path):
@@ -54,6 +90,17 @@ def test_missing_and_garbled_gds_fail(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a gds file at all")
     assert template_check.check_gds(garbled) != []
+
+
+def test_two_top_cells_fail(tmp_path):
+    path = slice_fixture.build(tmp_path / "stv_latch.gds", stray_top_cell="stv_mux2")
+    assert template_check.check_gds(path) == [f"{path}: 2 top cells, want 1"]
+
+
+def test_empty_gds_fails(tmp_path):
+    path = tmp_path / "stv_latch.gds"
+    db.Layout().write(str(path))
+    assert template_check.check_gds(path) == [f"{path}: 0 top cells, want 1"]
 
 
 def test_lef_from_frame_passes_and_shows_rail_pads(tmp_path):
@@ -83,6 +130,65 @@ def test_lef_just_past_fails(tmp_path, old, new, words):
     out.write_text(text.replace(old, new, 1))
     problems = template_check.check_lef(out)
     assert any(words in p for p in problems), problems
+
+
+def lef_problems_of(tmp_path, against=None, **changes):
+    """Write the LEF of a frame with the given changes and check it, against a second frame if asked."""
+    gds = slice_fixture.build(tmp_path / "stv_latch.gds", **changes)
+    out = tmp_path / "stv_latch.lef"
+    lef.write_lef(gds, out, "stv_latch")
+    if against is None:
+        return template_check.check_lef(out)
+    other = slice_fixture.build(tmp_path / "other.gds", **against)
+    return template_check.check_lef(out, gds_path=other)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"width": 9.61}, "width 9.610 um is not a multiple of 0.48"),
+    ({"ports_on_tracks": PORTS + ["D"]}, "PIN D has 2 Metal4 rects, want 1"),
+    ({"pin_shift": 0.005}, "pin D at x 0.485 is off the tracks"),
+    ({"against": {"boundary_height": 26.465}}, "differs from the GDS box (9.600, 26.465)"),
+    ({"against": {"width": 10.08}}, "differs from the GDS box (10.080, 26.460)"),
+])
+def test_lef_from_frame_just_past_fails(tmp_path, changes, words):
+    problems = lef_problems_of(tmp_path, **changes)
+    assert any(words in p for p in problems), problems
+
+
+def test_lef_of_next_width_passes(tmp_path):
+    assert lef_problems_of(tmp_path, width=10.08, against={"width": 10.08}) == []
+
+
+def test_lef_without_a_pin_fails(tmp_path):
+    gds = slice_fixture.build(tmp_path / "stv_latch.gds")
+    out = tmp_path / "stv_latch.lef"
+    lef.write_lef(gds, out, "stv_latch")
+    text = out.read_text()
+    start = text.index("  PIN Q_N\n")
+    end = text.index("  END Q_N\n") + len("  END Q_N\n")
+    out.write_text(text[:start] + text[end:])
+    assert "no PIN Q_N" in "\n".join(template_check.check_lef(out, gds_path=gds))
+
+
+def test_lef_against_the_gds_of_another_cell_fails(tmp_path):
+    gds = slice_fixture.build(tmp_path / "stv_latch.gds")
+    out = tmp_path / "stv_latch.lef"
+    lef.write_lef(gds, out, "stv_latch")
+    other = slice_fixture.build(tmp_path / "other.gds", name="stv_mux2")
+    problems = template_check.check_lef(out, gds_path=other)
+    assert any("MACRO stv_latch is not the GDS cell stv_mux2" in p for p in problems), problems
+
+
+def test_lef_against_a_missing_or_empty_gds_fails(tmp_path):
+    gds = slice_fixture.build(tmp_path / "stv_latch.gds")
+    out = tmp_path / "stv_latch.lef"
+    lef.write_lef(gds, out, "stv_latch")
+    problems = template_check.check_lef(out, gds_path=tmp_path / "none.gds")
+    assert any("none.gds: missing file" in p for p in problems), problems
+    empty = tmp_path / "empty.gds"
+    db.Layout().write(str(empty))
+    problems = template_check.check_lef(out, gds_path=empty)
+    assert any("0 top cells, want 1" in p for p in problems), problems
 
 
 def test_lef_without_rail_pads_fails_against_gds(tmp_path):
