@@ -44,3 +44,24 @@ the parts that the issue "Use case 1, proof" added are at the end.
 | `make lvs-klayout` | tests/test_lvs_klayout.py; `make check` | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): stv_latch, stv_mux2 and stv_bias match |
 | port directions | tests/test_port_directions.py; `make check` | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): stv_latch 9, stv_mux2 11 and stv_bias 3 ports agree |
 | `make` installs the missing Python packages | tests/test_python_packages.py; .ci/run has no pip line | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing), with scipy and matplotlib uninstalled beforehand: `make` installed both |
+
+## Tests for the misses of a mutation score
+
+A mutation score of the project's checks at ba29cf1 (seed 20261219) caught 23 of 30 mutants. Each miss now has a
+test that fails on its mutant (the mutant was made by hand, the test run, the file restored), and the cases
+that a reading of the tests showed missing were added. Where a new case failed on the product, the product was
+mended; no case stands as a listed miss. The suite grew from 281 to 411 tests; all pass in .ci/run on a fresh
+clone of 9e92236 (9 min 56 s wall, 2,206 s CPU on 8 cores, SIGNOFF OPEN with every item that fails in
+signoff/pending).
+
+| miss | test | mended in the product |
+|---|---|---|
+| setup and hold search with both ends passing or both failing | tests/test_char.py | none needed (the check stands; the test holds it) |
+| a pin type, input or output that names no port | tests/test_spec.py | a spec file that is not text now fails with a message |
+| a GDS with two top cells, an empty GDS | tests/test_template.py | none needed |
+| area_of on a tree with only the LEF | tests/test_liberty.py | a garbled or non-numeric signoff report now fails and names the file, instead of being skipped |
+| datasheet() with a pending :liberty row | tests/test_datasheet.py | a corner whose Liberty is missing is left out only where a pending row names the file; a row without a reason and a garbled report fail |
+| `python3 -m stelvo.lef` twice into one folder | tests/test_lef.py | an unreadable GDS fails with a message |
+| template numbers with no case just past them | tests/test_template.py | incomplete rail via stacks, a broken ptap1 strip, a rail pad over a pin track and a LEF checked against another cell's GDS are now refused |
+| worst-of picks in both orders (hold glitch, least swing, newest report) | tests/test_char.py, tests/test_liberty.py | none needed |
+| garbled limits files, trouble lines, ngspice failures | tests/test_ngspice.py, tests/test_benches.py, tests/test_function.py | the corner reader checks each key and type, refuses a corner named twice in one file, and knows "Simulation interrupted"; the function check fails on a missing netlist before ngspice runs; unreadable Liberty values (nan, inf, cut files) fail |
