@@ -22,10 +22,12 @@ latch_levels: swing, current and lowest tail node of stv_latch in four settled s
 VEE vee 0 0
 VCCB vccb 0 {vdd}
 xbias vccb vee vbias stv_bias
-* A starting guess for the DC solver only: with the extracted stv_bias and several cells on it, the operating
-* point at tt, 1.65 V did not converge without it (signoff run in the issue "Use case 1, bias"). The settled
-* point does not depend on it; benches/bias_startup.sp, which has none, shows that stv_bias starts from 0 V.
-.nodeset v(vbias)=0.6
+* The DC solver's gmin ends at 1e-14 S rather than the default 1e-12 S, and no .nodeset guides it. With the
+* reworked core the nodeset v(vbias) = 0.6 V, which the old layout needed at tt, 1.65 V, sent gmin stepping
+* astray at that point; without it and with this gmin the point was found at every corner and supply of both
+* configurations (signoff sim, issue "Use case 1, agreement"). The settled point depends on neither;
+* benches/bias_startup.sp shows that stv_bias starts from 0 V.
+.option gmin=1e-14
 
 * fixed levels
 VT1H t1h 0 {vdd - type1_high_below}

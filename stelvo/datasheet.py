@@ -22,8 +22,8 @@ from stelvo import libparse, libtiming, ngspice, spec
 ROOT = spec.ROOT
 # The rows each cell's datasheet shows (locked names in signoff/stelvo.spec.toml and the project's rows).
 CELL_ROWS = {
-    "stv_latch": ["latch_swing", "latch_current", "latch_tail_node"],
-    "stv_mux2": ["mux2_swing", "mux2_current", "mux2_tail_node"],
+    "stv_latch": ["latch_swing", "latch_current", "latch_tail_node", "latch_delay_agreement"],
+    "stv_mux2": ["mux2_swing", "mux2_current", "mux2_tail_node", "mux2_delay_agreement", "mux2_chain_stage_delay"],
 }
 SHARED_ROWS = ["bias_tail", "bias_startup_vbias", "bias_startup_tail", "vee_sensitivity"]
 KIT_BESIDE = {"stv_latch": "sg13g2_dlhq_1", "stv_mux2": "sg13g2_mux2_1"}
@@ -44,7 +44,13 @@ KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p50V_25C.lib", "ss": "sg13g2_stdcell_slow
 # The comparison point of the issue "Use case 1, models": 50 ps input slew, 10 fF load.
 SLEW_NS = 0.05
 LOAD_PF = 0.01
-WHERE = re.compile(r"^(?P<corner>\S+) vdd=(?P<vdd>[0-9.]+)$")
+# "tt vdd=1.35", or "tt" for a row run at its corner's own supply
+WHERE = re.compile(r"^(?P<corner>[^\s=]+)(?: vdd=(?P<vdd>[0-9.]+))?$")
+# The agreement bench of each cell (stelvo/agreement.py) and its condition, a grid point of our Liberty.
+AGREEMENT_BENCH = {"stv_latch": "latch_agreement", "stv_mux2": "mux2_agreement"}
+DIFFERENTIAL_SLEW_NS = 0.02
+DIFFERENTIAL_LOAD_PF = 0.01
+DELAY_LINE = re.compile(r"^(?P<name>\w+)_(?P<side>extracted|schematic)_ps = (?P<value>\S+)$")
 
 
 class DatasheetError(Exception):
@@ -69,9 +75,20 @@ def read_values(path):
                 raise DatasheetError(f"{path}:{number}: garbled value {record['value']!r}") from None
             if not match:
                 raise DatasheetError(f"{path}:{number}: garbled where {record['where']!r}")
-            key = (match["corner"], float(match["vdd"]))
+            key = (match["corner"], float(match["vdd"]) if match["vdd"] else corner_vdd(match["corner"], path))
             values.setdefault(record["row"], {}).setdefault(key, []).append(value)
     return values
+
+
+def corner_vdd(name, path):
+    """The supply of a corner of the limits files, for a row that signoff ran at its corner's own."""
+    try:
+        corners = ngspice.load_all()
+    except ngspice.NgspiceSetupError as error:
+        raise DatasheetError(str(error)) from None
+    if name not in corners:
+        raise DatasheetError(f"{path}: corner {name!r} is in no limits file")
+    return corners[name].vdd
 
 
 def read_rows(paths):
@@ -140,8 +157,10 @@ def commit_of_tree():
     return result.stdout.strip()
 
 
-def datasheet(cell, runs, rows, data, commit):
-    """runs: [(label, command, values, figures)] in order; a corner shown by an earlier run is not repeated."""
+def datasheet(cell, runs, rows, data, commit, differential=None):
+    """runs: [(label, command, values, figures)] in order; a corner shown by an earlier run is not repeated.
+    differential: {corner: {arc: {"extracted": ps, "schematic": ps}}} of the cell's agreement bench, or None
+    to leave that section out."""
     cell_spec = spec.cell(data, cell)
     what = cell_spec["what"]
     lines = [f"# {cell}", "", f"{what[0].upper()}{what[1:]}.", "",
@@ -150,7 +169,7 @@ def datasheet(cell, runs, rows, data, commit):
     for label, command, _values, _figures in runs:
         lines.append(f"- {label}: `{command}` on commit {commit}, extracted netlists, VBIAS from stv_bias.")
     vdds = sorted({vdd for _l, _c, values, _f in runs for row in values.values() for _corner, vdd in row})
-    lines += ["", "## Levels and bias", "",
+    lines += ["", "## Sign-off rows", "",
               "Each value is the least and greatest over the bench's states at that corner and supply.", "",
               "| row | unit | limit | corner | " + " | ".join(f"{v:.2f} V" for v in vdds) + " | run |",
               "|---" * (5 + len(vdds)) + "|"]
@@ -171,7 +190,10 @@ def datasheet(cell, runs, rows, data, commit):
               f"| {cell} | {area:.2f} | signoff figure {cell}.area_um2 |",
               f"| {kit} | {kit_area(kit):.2f} | the kit's sg13g2_stdcell LEF SIZE |", ""]
     pending = pending_model_rows()
-    lines += timing_lines(cell, libs_at_hand(corner_libs(), pending), commit)
+    libs = libs_at_hand(corner_libs(), pending)
+    lines += timing_lines(cell, libs, commit)
+    if differential is not None:
+        lines += differential_lines(cell, differential, libs)
     if pending:
         lines += ["## Not in this datasheet yet", "",
                   "Timing at a corner needs that corner's Liberty. signoff/pending holds:", ""]
@@ -241,6 +263,84 @@ def timing_lines(cell, libs, commit):
     return lines + [""]
 
 
+def read_differential(folder):
+    """{corner: {arc: {"extracted": ps, "schematic": ps}}} from the command logs of one agreement bench
+    (build/signoff/NAME/spec/BENCH/CORNER/command.log)."""
+    folder = pathlib.Path(folder)
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        raise DatasheetError(f"no agreement run under {folder}")
+    found = {}
+    for log in logs:
+        arcs = {}
+        for line in log.read_text().splitlines():
+            match = DELAY_LINE.match(line.strip())
+            if not match:
+                continue
+            try:
+                value = float(match["value"])
+            except ValueError:
+                raise DatasheetError(f"{log}: garbled delay {line.strip()!r}") from None
+            arcs.setdefault(match["name"], {})[match["side"]] = value
+        if not arcs or any(set(sides) != {"extracted", "schematic"} for sides in arcs.values()):
+            raise DatasheetError(f"{log}: no complete pair of extracted and schematic delays")
+        found[log.parent.name] = arcs
+    return found
+
+
+def slowest_edges(arcs, side):
+    """{(related, output): (rise ps, fall ps)}: the slowest side state of each arc and edge."""
+    found = {}
+    for name, sides in arcs.items():
+        try:
+            _state, related, output, edge = name.rsplit("_", 3)
+        except ValueError:
+            raise DatasheetError(f"arc {name!r} is not STATE_RELATED_OUTPUT_EDGE") from None
+        if edge not in ("rise", "fall"):
+            raise DatasheetError(f"arc {name!r} ends in neither rise nor fall")
+        key = (related.upper(), output.upper())
+        at = 0 if edge == "rise" else 1
+        pair = list(found.get(key, (None, None)))
+        pair[at] = sides[side] if pair[at] is None else max(pair[at], sides[side])
+        found[key] = tuple(pair)
+    return found
+
+
+def differential_lines(cell, differential, libs):
+    """Differential delay per corner, extracted and schematic, beside the Liberty's single-ended delays at the
+    same input slew and load."""
+    lines = ["## Differential delay", "",
+             f"Rise / fall in ps from the input crossing (X = X_N) to the output crossing, with complementary "
+             f"{DIFFERENTIAL_SLEW_NS * 1000:.0f} ps ramps (20 to 80 %) and {DIFFERENTIAL_LOAD_PF * 1000:.0f} fF on "
+             f"each output, from the agreement bench {AGREEMENT_BENCH[cell]} of the runs above (stelvo/agreement.py). "
+             "The single-ended delays are the committed Liberty's at the same slew and load.", "",
+             "Single-ended, a rising output is early and a falling one late: the tail node dips at the input "
+             "crossing, and its capacitance lifts both outputs for a moment, so the rising output is helped "
+             "across its 50 % point and the falling one held back. A CML receiver sees the crossing of the "
+             "pair, which the differential delay gives.", "",
+             "| arc | corner | extracted (ps) | schematic (ps) | Liberty single-ended (ps) |",
+             "|---|---|---|---|---|"]
+    for corner in sorted(differential):
+        extracted = slowest_edges(differential[corner], "extracted")
+        schematic = slowest_edges(differential[corner], "schematic")
+        for related, output in sorted(extracted):
+            lib = libs.get(corner)
+            single = "no Liberty"
+            if lib is not None:
+                try:
+                    single = ps_pair(libtiming.arc_delays(lib, cell, output, related, DIFFERENTIAL_SLEW_NS,
+                                                          DIFFERENTIAL_LOAD_PF))
+                except (libtiming.TimingError, libparse.LibertyParseError) as error:
+                    raise DatasheetError(f"{cell} at {corner}: {error}") from None
+            lines.append(f"| {related} to {output} | {corner} | {pair_text(extracted[(related, output)])} | "
+                         f"{pair_text(schematic[(related, output)])} | {single} |")
+    return lines + [""]
+
+
+def pair_text(pair):
+    return " / ".join("-" if value is None else f"{value:.1f}" for value in pair)
+
+
 def pending_model_rows(path=ROOT / "signoff" / "pending"):
     """The pending rows of the Liberty, arcs and logic checks: what the datasheet can't show yet."""
     path = pathlib.Path(path)
@@ -287,13 +387,20 @@ def main(argv=None):
                 raise DatasheetError(f"--run {item!r}: want NAME=COMMAND")
             values, figures = load_run(name)
             runs.append((name, command, values, figures))
+        differential = {cell: {} for cell in args.cells}
+        for name, _command, _values, _figures in runs:
+            for cell in args.cells:
+                if cell in AGREEMENT_BENCH:
+                    found = read_differential(ROOT / "build" / "signoff" / name / "spec" / AGREEMENT_BENCH[cell])
+                    differential[cell].update({corner: arcs for corner, arcs in found.items()
+                                               if corner not in differential[cell]})
         commit = args.commit or commit_of_tree()
         pathlib.Path(args.out).mkdir(parents=True, exist_ok=True)
         for cell in args.cells:
             if cell not in CELL_ROWS:
                 raise DatasheetError(f"no datasheet rows for cell {cell!r}")
             out = pathlib.Path(args.out) / f"{cell}.md"
-            out.write_text(datasheet(cell, runs, rows, data, commit))
+            out.write_text(datasheet(cell, runs, rows, data, commit, differential.get(cell)))
             print(f"wrote {out}")
     except (DatasheetError, spec.SpecError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

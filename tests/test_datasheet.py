@@ -137,3 +137,70 @@ def test_a_garbled_report_fails_and_names_it(tmp_path, monkeypatch):
         (folder / "report.json").write_text(text)
         with pytest.raises(datasheet.DatasheetError, match="report.json: not a signoff report"):
             datasheet.load_run("stelvo")
+
+
+AGREEMENT_LOG = """d_d_q_fall_extracted_ps = 15.203
+d_d_q_fall_schematic_ps = 13.754
+d_d_q_rise_extracted_ps = 15.338
+d_d_q_rise_schematic_ps = 13.869
+ck_r_ck_q_rise_extracted_ps = {first}
+ck_r_ck_q_rise_schematic_ps = 18.885
+ck_f_ck_q_fall_extracted_ps = 22.988
+ck_f_ck_q_fall_schematic_ps = 18.886
+error_pct = 21.815
+"""
+
+
+def write_agreement(folder, corner, text):
+    path = folder / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_agreement_logs_are_read_per_corner(tmp_path):
+    write_agreement(tmp_path, "tt", AGREEMENT_LOG.format(first=23.005))
+    write_agreement(tmp_path, "ss", AGREEMENT_LOG.format(first=29.8))
+    found = datasheet.read_differential(tmp_path)
+    assert sorted(found) == ["ss", "tt"]
+    assert found["tt"]["ck_r_ck_q_rise"] == {"extracted": 23.005, "schematic": 18.885}
+    edges = datasheet.slowest_edges(found["tt"], "extracted")
+    assert edges == {("D", "Q"): (15.338, 15.203), ("CK", "Q"): (23.005, 22.988)}
+
+
+@pytest.mark.parametrize("values", [(12.8, 13.0), (13.0, 12.8)])
+def test_the_slowest_side_state_in_either_order(values):
+    arcs = {"a_b0_a_y_rise": {"extracted": values[0], "schematic": 10.0},
+            "a_b1_a_y_rise": {"extracted": values[1], "schematic": 10.0}}
+    assert datasheet.slowest_edges(arcs, "extracted") == {("A", "Y"): (13.0, None)}
+
+
+def test_a_missing_or_garbled_agreement_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no agreement run"):
+        datasheet.read_differential(tmp_path)
+    write_agreement(tmp_path, "tt", AGREEMENT_LOG.format(first="2x.0"))
+    with pytest.raises(datasheet.DatasheetError, match="garbled delay"):
+        datasheet.read_differential(tmp_path)
+
+
+def test_an_agreement_log_with_one_side_of_an_arc_fails(tmp_path):
+    text = "\n".join(line for line in AGREEMENT_LOG.format(first=23.0).splitlines()
+                     if not line.startswith("d_d_q_fall_schematic"))
+    write_agreement(tmp_path, "tt", text)
+    with pytest.raises(datasheet.DatasheetError, match="no complete pair"):
+        datasheet.read_differential(tmp_path)
+
+
+def test_an_arc_name_without_an_edge_fails():
+    with pytest.raises(datasheet.DatasheetError, match="neither rise nor fall"):
+        datasheet.slowest_edges({"d_d_q_up": {"extracted": 1.0, "schematic": 1.0}}, "extracted")
+
+
+def test_a_row_run_at_its_corners_own_supply(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nmux2_chain_stage_delay,tt,12.95,ps,layout\n"
+                    "mux2_chain_stage_delay,ss,17.57,ps,layout\n")
+    values = datasheet.read_values(path)
+    assert values["mux2_chain_stage_delay"] == {("tt", 1.5): [12.95], ("ss", 1.35): [17.57]}
+    path.write_text("row,where,value,unit,netlist\nmux2_chain_stage_delay,nokit,12.95,ps,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="corner 'nokit' is in no limits file"):
+        datasheet.read_values(path)

@@ -1,6 +1,6 @@
 """stv_mux2: clock-steered 2:1 multiplexer, Y = S ? B : A.
 
-Q1/Q2 (A, A_N) and Q5 (S) on tail_a; Q3/Q4 (B, B_N) and Q6 (S_N) on tail_b.
+Q5 (S), Q2 (A_N) and Q1 (A) on tail_a; Q6 (S_N), Q4 (B_N) and Q3 (B) on tail_b.
 The core wires all but the bases of Q3 and Q4: here they go to the B and B_N pins.
 """
 from stelvo import spec, template as slice_template
@@ -10,19 +10,21 @@ NAME = "stv_mux2"
 
 
 def second_input(cell, plan, template, names):
-    """Q3 base along the upper Metal2 lane to the B pin; Q4 base straight down to the B_N pin."""
+    """Q4's base left along its row to the B_N pin; Q3's base down to a lane and along it to the B pin."""
     true_name, comp_name = names
     base_y = plan.base_y(1)
-    q3_x = plan.cx[0] + core.TAP_IN
-    core.tap(cell, q3_x, base_y)
-    b_x = template.pin_track_x(plan.tracks["upper"])
-    lane_y = core.UPPER_LANES[1]
-    core.lane(cell, q3_x, base_y, b_x, lane_y)
-    core.pin_drop(cell, template, plan.tracks["upper"], true_name, lane_y)
+    reach = draw.VIA_SIZE / 2 + draw.VIA_ENDCAP
+    q4_x = plan.cx[1] - core.TAP_IN
+    core.tap(cell, q4_x, base_y)
     bn_x = template.pin_track_x(plan.tracks["upper_n"])
-    core.tap(cell, bn_x, base_y)
+    draw.hwire(cell, "Metal2", bn_x - reach, q4_x + reach, base_y)
     draw.via(cell, "Via2", bn_x, base_y)
     core.pin_drop(cell, template, plan.tracks["upper_n"], comp_name, base_y)
+    q3_x = plan.cx[2] - core.TAP_IN
+    core.tap(cell, q3_x, base_y)
+    b_x = template.pin_track_x(plan.tracks["upper"])
+    core.lane(cell, q3_x, base_y, b_x, core.UPPER_LANE_Y)
+    core.pin_drop(cell, template, plan.tracks["upper"], true_name, core.UPPER_LANE_Y)
 
 
 def build(layout):

@@ -2,11 +2,15 @@
 rppd, with everything wired that both cells wire alike.
 
 Placement (x to the right, y up):
-- two rows of three npn13G2 whose substrate rings overlap (npnG2.f): row A (Q1 Q2 Q5) on tail 0, row B
-  (Q3 Q4 Q6) on tail 1; columns c0 (Q1 Q3), c1 (Q2 Q4), c2 (Q5 Q6).
+- two rows of three npn13G2 whose substrate rings overlap (npnG2.f): row A (Q5 Q2 Q1) on tail 0, row B
+  (Q6 Q4 Q3) on tail 1. Column 0 holds the clock pair (collectors on VCC), column 1 the devices whose collectors
+  are the true output, column 2 those of the complement output.
 - the tails under row A, fingers vertical, sources on the VEE rail, gates joined by one Metal1 strip and
   taken to VBIAS at the middle; tail 1 left, tail 0 right.
-- the loads over row B, horizontal, with the level-shift resistor standing between them on the VCC rail.
+- the two output nets each rise on one Metal3 vertical between columns 1 and 2, 2.5 um apart, from the
+  collectors to the load heads over row B. The true output pin sits on its vertical and the complement pin
+  on the next track, so the outputs run side by side nowhere. The loads lie head to head over the verticals,
+  their far ends joined (node p) to the level-shift resistor over column 0.
 Metal2 runs horizontally (tail lines, short jogs and lanes), Metal3 vertically; Metal4 holds only pins.
 
 Each cell's own wiring is the bases of Q3 and Q4 (base_taps, tap and lane help with it).
@@ -34,26 +38,39 @@ ROW_A_Y = 11.60         # centre of row A; its TRANS stays 1.21 um (npnG2.d) abo
 GATE_BAR = (0.10, 0.52) # GatPoly bar joining a tail's fingers, above its Activ (y from Activ top)
 GATE_STRIP = (0.20, 0.46)  # its Metal1 strip, same reference
 DRAIN_JOIN_Y = 8.30     # Metal2 joining a tail's drains
+DRAIN_VIAS = 2          # Via1 on each drain strip, at its top (a via carries 0.40 mA)
+DRAIN_PAD_WIDTH = 0.21  # Metal1 under a Via1: the via and 0.01 um on each side (V1.c)
 LOAD_Y = 22.40          # bottom of the load bodies (horizontal)
 SHIFT_Y = 22.60         # bottom of the level-shift body (vertical); its top head lands on the VCC rail
 P_JOIN_BOTTOM = 21.75   # bottom of the Metal1 of node p, clear of the ring's Metal1 below (M1.e)
 LOAD_GAP = 0.35         # EXTBlock gap between a load and the level-shift resistor (EXTB.b)
 TOP_JOG_Y = 21.90       # Metal2 jogs from the collector verticals to the load heads
 TAIL_WIDTH = 0.50       # Metal2 of the tail wires
+DROP_OFFSET = 0.75      # tail 0's drop beside the ring line between columns 1 and 2, not on it
+TAIL_LINE_WIDTH = 0.40  # Metal2 along a row's emitters: 0.8 mA allowed (process spec 2.15) for a 0.4 mA tail
 TAIL_M3_WIDTH = 0.80    # Metal3 of tail 1, wide enough for two Via2 side by side
 VIA_PITCH = draw.VIA_SIZE + draw.VIA_SPACE
-OUT_LANES = (13.60, 14.10)  # Metal2 lanes from the collector verticals to the output pins (_N, true)
-DATA_LANE_Y = 9.90      # Metal2 lane from Q2's base to the complement data pin
-UPPER_LANES = (15.45, 16.00)  # Metal2 lanes below row B for the cells' own Q3/Q4 base wiring
+DATA_LANE_Y = 9.90      # Metal3 lane from the data pin to Q1's base, under the collector verticals
+OUT_N_LANE_Y = 12.73    # Metal2 lane from the complement vertical to its pin, at the row A collector jogs
+UPPER_LANE_Y = 15.60    # Metal2 lane to Q3's base, 1.07 um below the row B base taps and clear of the ring
+P_WIRE_Y = 23.90        # Metal2 of node p over the loads, clear of the VCC rail's Metal2 pads
+P_WIRE_WIDTH = 0.40
+COMP_OFFSET = 1.60      # complement vertical this far left of column 2
+VCC_OFFSET = 1.70       # VCC vertical of the clock collectors this far right of column 0
+EDGE_PSD = 0.16         # a load's pSD stays this far inside the box: pSD.b (0.31) holds across an abutment
+RPPD_HEAD = 0.28        # via of an rppd head beyond the end of its body
+RPPD_PSD = 0.61         # pSD and EXTBlock of an rppd beyond the end of its body
+RPPD_SIDE = 0.20        # EXTBlock of an rppd beside its body
 
 
 @dataclasses.dataclass
 class Core:
     width: float
-    cx: tuple            # column centres
+    cx: tuple            # column centres: clock, true collectors, complement collectors
     cy: tuple            # row centres (A, B)
     tracks: dict         # pin track of each role
-    v_out: tuple         # x of the Metal3 verticals of the collector nets (_N net, true net)
+    v_out: tuple         # x of the Metal3 verticals of the output nets (true, complement)
+    v_vcc: float         # x of the Metal3 vertical from the clock collectors to the VCC rail
 
     def npn_centre(self, column, row):
         return self.cx[column], self.cy[row]
@@ -83,16 +100,16 @@ def plan(template):
     c0 = EDGE_MARGIN + RING_PSD + RING_OUTER[2]
     cx = tuple(round(c0 + i * pitch_x, 3) for i in range(3))
     cy = (ROW_A_Y, round(ROW_A_Y + pitch_y, 3))
-    data = nearest_track(template, cx[0] - 0.2)
-    clock = nearest_track(template, cx[2] - 0.28)
-    tracks = {"data": data, "data_n": data + 1, "clock": clock, "clock_n": clock + 1,
-              "out": clock + 2, "out_n": clock + 3,
-              "upper_n": nearest_track(template, cx[1] + 0.72)}
-    tracks["upper"] = tracks["upper_n"] - 1
-    v_out = (round(cx[0] + 1.60, 3), round(cx[1] + 1.60, 3))
-    for role, column in (("data", 0), ("clock", 2), ("clock_n", 2), ("upper_n", 1)):
+    clock = nearest_track(template, cx[0] - 0.2)
+    out = nearest_track(template, cx[1] + COMP_OFFSET)
+    # Inputs left of outputs, the data pair one track clear of the true output (its drop would otherwise cross
+    # Q2's collector jog) and the mux's second pair left of it.
+    tracks = {"clock": clock, "clock_n": clock + 1, "out": out, "out_n": out + 1,
+              "data": out - 3, "data_n": out - 2, "upper": out - 5, "upper_n": out - 4}
+    for role, column in (("clock", 0), ("clock_n", 0), ("data_n", 1)):
         check_on_base(template, tracks[role], cx[column], role)
-    return Core(width=width, cx=cx, cy=cy, tracks=tracks, v_out=v_out)
+    v_out = (template.pin_track_x(out), round(cx[2] - COMP_OFFSET, 3))
+    return Core(width=width, cx=cx, cy=cy, tracks=tracks, v_out=v_out, v_vcc=round(cx[0] + VCC_OFFSET, 3))
 
 
 def check_on_base(template, track, centre, role):
@@ -207,10 +224,7 @@ def wire_tails(cell, core, sizes, vee_top, vbias_y):
             draw.vwire(cell, "Metal1", x, vee_top - 0.1, NMOS_Y + 0.2, width=0.16)
         tail_drains = strips[1::2]
         for x in tail_drains:
-            draw.vwire(cell, "Metal1", x, NMOS_Y, top, width=0.26)
-            rows = int((geometry["finger"] - 0.30) / 0.45) + 1
-            draw.via(cell, "Via1", x, NMOS_Y + geometry["finger"] / 2, rows=rows, pitch=0.45)
-            draw.vwire(cell, "Metal2", x, NMOS_Y, DRAIN_JOIN_Y + 0.14, width=0.26)
+            drain_top(cell, x, top)
         drains.append(tail_drains)
         g0, g1 = geometry["gate_x"]
         draw.box(cell, "GatPoly", x0 + g0, top + GATE_BAR[0], x0 + g1, top + GATE_BAR[1])
@@ -228,18 +242,31 @@ def wire_tails(cell, core, sizes, vee_top, vbias_y):
     return drains
 
 
+def drain_top(cell, x, top):
+    """Two Via1 at the top of a drain strip on a short Metal1 pad, Metal2 up to the drain join. The kit's
+    0.16 um drain strip carries its half of a tail (0.36 mA allowed, process spec 2.15), so the strip is
+    widened only under the vias, to keep the drain's Metal1 and Metal2 off the gates and the VBIAS rail."""
+    pitch = VIA_PITCH
+    reach = draw.VIA_SIZE / 2 + draw.VIA_ENDCAP
+    upper = top - reach
+    lower = upper - pitch
+    draw.vwire(cell, "Metal1", x, lower - reach, top, width=DRAIN_PAD_WIDTH)
+    draw.via(cell, "Via1", x, (upper + lower) / 2, rows=DRAIN_VIAS, pitch=pitch)
+    draw.vwire(cell, "Metal2", x, lower - reach, DRAIN_JOIN_Y + 0.14, width=draw.WIRE_WIDTH)
+
+
 def wire_tail_lines(cell, core, drains):
     """Row A emitters to tail 0 (Metal2 drop), row B emitters to tail 1 (Metal3 on the left)."""
     half = TAIL_WIDTH / 2
-    drop_x = round((core.cx[1] + core.cx[2]) / 2, 3)
+    drop_x = round((core.cx[1] + core.cx[2]) / 2 + DROP_OFFSET, 3)
     v_tail1 = round(core.cx[0] - 1.96, 3)
     row_a, row_b = core.cy
-    draw.hwire(cell, "Metal2", core.cx[0], core.cx[2], row_a, width=0.60)
+    draw.hwire(cell, "Metal2", core.cx[0], core.cx[2], row_a, width=TAIL_LINE_WIDTH)
     draw.vwire(cell, "Metal2", drop_x, DRAIN_JOIN_Y, row_a, width=TAIL_WIDTH)
     draw.hwire(cell, "Metal2", min(drop_x - half, min(drains[1]) - 0.13), max(drop_x + half, max(drains[1]) + 0.13),
                DRAIN_JOIN_Y, width=0.40)
     m3_half = TAIL_M3_WIDTH / 2
-    draw.hwire(cell, "Metal2", v_tail1 - m3_half, core.cx[2], row_b, width=0.60)
+    draw.hwire(cell, "Metal2", v_tail1 - m3_half, core.cx[2], row_b, width=TAIL_LINE_WIDTH)
     draw.vwire(cell, "Metal3", v_tail1, DRAIN_JOIN_Y - 0.20, row_b + 0.30, width=TAIL_M3_WIDTH)
     draw.hwire(cell, "Metal2", v_tail1 - m3_half, max(drains[0]) + 0.13, DRAIN_JOIN_Y, width=0.40)
     for y in (row_b, DRAIN_JOIN_Y):
@@ -303,11 +330,15 @@ def pin_drop(cell, template, track, name, y_from):
 # --- collector nets, loads and outputs ------------------------------------------------------------
 
 def load_positions(core, sizes_load, sizes_shift):
-    """x of the load bodies' left ends (RL1, RL2) and of the level-shift body's left side."""
-    shift_x = round(core.cx[1] - sizes_shift["w_um"] / 2, 3)
-    rl1_right = shift_x - 0.20 - LOAD_GAP - 0.61
-    rl1_x = round(rl1_right - sizes_load["l_um"], 3)
-    rl2_x = round(2 * core.cx[1] - rl1_right, 3)
+    """x of the load bodies' left ends (RL2 of the true output, RL1 of the complement) and of the level-shift
+    body's left side. Each load's output head lies on its vertical, its p head outwards."""
+    v_true, v_comp = core.v_out
+    length = sizes_load["l_um"]
+    rl2_x = round(v_true - RPPD_HEAD - length, 3)
+    rl1_x = round(v_comp + RPPD_HEAD, 3)
+    if rl1_x + length + RPPD_PSD > core.width - EDGE_PSD + 1e-9:
+        raise ValueError(f"load RL1 reaches x = {rl1_x + length + RPPD_PSD:.3f} um with its pSD, past the box")
+    shift_x = round(rl2_x - RPPD_PSD - LOAD_GAP - sizes_shift["w_um"] - RPPD_SIDE, 3)
     return rl1_x, rl2_x, shift_x
 
 
@@ -324,46 +355,50 @@ def place_loads(cell, core, sizes_load, sizes_shift):
     place(cell, load, rl2_x + l, LOAD_Y, rotation=90)
     place(cell, shift, shift_x, SHIFT_Y)
     head_y = LOAD_Y + w / 2
-    heads = {"rl1_out": (round(rl1_x - 0.28, 3), head_y), "rl1_p": (round(rl1_x + l + 0.28, 3), head_y),
-             "rl2_p": (round(rl2_x - 0.28, 3), head_y), "rl2_out": (round(rl2_x + l + 0.28, 3), head_y)}
-    # The common node p: both load heads and the level shift's lower head on one Metal1 piece, at least
-    # 0.5 um wide wherever a whole tail's current passes (Metal1 carries 1 mA/um, process spec 2.15).
-    draw.box(cell, "Metal1", heads["rl1_p"][0] - 0.15, P_JOIN_BOTTOM, heads["rl2_p"][0] + 0.15, SHIFT_Y - 0.05)
-    for name, toward_body in (("rl1_p", -1), ("rl2_p", 1)):
-        x = heads[name][0]
-        draw.box(cell, "Metal1", x - 0.15 * toward_body, P_JOIN_BOTTOM, x + 0.35 * toward_body, LOAD_Y + w - 0.02)
+    heads = {"rl1_out": (round(rl1_x - RPPD_HEAD, 3), head_y), "rl1_p": (round(rl1_x + l + RPPD_HEAD, 3), head_y),
+             "rl2_p": (round(rl2_x - RPPD_HEAD, 3), head_y), "rl2_out": (round(rl2_x + l + RPPD_HEAD, 3), head_y)}
+    # Node p: RL2's far head and the level shift's lower head on one Metal1 piece, at least 0.5 um wide where
+    # a whole tail's current passes (Metal1 carries 1 mA/um, process spec 2.15); RL1's far head over the loads
+    # on Metal2, with two Via1 at each end (a via carries 0.40 mA at most).
+    draw.box(cell, "Metal1", shift_x + 0.02, P_JOIN_BOTTOM, rl2_x, SHIFT_Y - 0.05)
+    reach = draw.VIA_SIZE / 2 + draw.VIA_ENDCAP
+    for name in ("rl1_p", "rl2_p"):
+        x, y = heads[name]
+        draw.via(cell, "Via1", x, y, rows=2)
+        draw.vwire(cell, "Metal2", x, y - VIA_PITCH / 2 - reach, P_WIRE_Y + P_WIRE_WIDTH / 2)
+    draw.hwire(cell, "Metal2", heads["rl2_p"][0] - draw.WIRE_WIDTH / 2, heads["rl1_p"][0] + draw.WIRE_WIDTH / 2,
+               P_WIRE_Y, width=P_WIRE_WIDTH)
     return heads
 
 
 def wire_collectors(cell, core, template, heads, names):
-    """Q1/Q3 collectors on the _N vertical, Q2/Q4 on the true vertical, Q5/Q6 on the VCC vertical;
-    the verticals to the load heads, the VCC rail and the output pins."""
-    v_n, v_true = core.v_out
-    v_vcc = round(core.cx[2] - 1.70, 3)
+    """Column 0 collectors to the VCC vertical, column 1 to the true vertical, column 2 to the complement
+    vertical; the verticals to the load heads, the VCC rail and the output pins."""
+    v_true, v_comp = core.v_out
     top = TOP_JOG_Y
     for row in range(2):
         y = core.collector_y(row)
-        for x_tap, step, v in ((core.cx[0] + TAP_IN, -VIA_PITCH, v_n), (core.cx[1] + TAP_IN, -VIA_PITCH, v_true),
-                               (core.cx[2] - TAP_IN, VIA_PITCH, v_vcc)):
+        for x_tap, step, v in ((core.cx[0] + TAP_IN, -VIA_PITCH, core.v_vcc),
+                               (core.cx[1] + TAP_IN, -VIA_PITCH, v_true),
+                               (core.cx[2] - TAP_IN, VIA_PITCH, v_comp)):
             tap(cell, x_tap, y, step)
             current_jog(cell, x_tap, v, y)
     low = core.collector_y(0) - VIA_PITCH
-    vertical(cell, v_n, low, top)
     vertical(cell, v_true, low, top)
-    vcc_y0 = template.vcc_band()[0]
-    vertical(cell, v_vcc, low, vcc_y0 + 0.5)
-    for v, head in ((v_n, heads["rl1_out"]), (v_true, heads["rl2_out"])):
-        jog_to_head(cell, v, top, head)
-    n_lane, true_lane = OUT_LANES
-    out_n, out_true = names
-    for v, y, track, name in ((v_n, n_lane, core.tracks["out_n"], out_n),
-                              (v_true, true_lane, core.tracks["out"], out_true)):
-        x = template.pin_track_x(track)
-        draw.via(cell, "Via2", v, y)
-        reach = draw.VIA_SIZE / 2 + draw.VIA_ENDCAP
-        draw.hwire(cell, "Metal2", v - reach, x + reach, y)
-        draw.via(cell, "Via2", x, y)
-        pin_drop(cell, template, track, name, y)
+    vertical(cell, v_comp, low, top)
+    vertical(cell, core.v_vcc, low, template.vcc_band()[0] + 0.5)
+    jog_to_head(cell, v_true, top, heads["rl2_out"])
+    jog_to_head(cell, v_comp, top, heads["rl1_out"])
+    out_true, out_comp = names
+    draw.via(cell, "Via3", v_true, template.height / 2)
+    frame.signal_pin(cell, template, core.tracks["out"], out_true)
+    # The complement pin is one track right of the true vertical, reached by a short Metal2 lane.
+    x = template.pin_track_x(core.tracks["out_n"])
+    reach = draw.VIA_SIZE / 2 + draw.VIA_ENDCAP
+    draw.hwire(cell, "Metal2", x - reach, v_comp + reach, OUT_N_LANE_Y)
+    draw.via(cell, "Via2", v_comp, OUT_N_LANE_Y)
+    draw.via(cell, "Via2", x, OUT_N_LANE_Y)
+    pin_drop(cell, template, core.tracks["out_n"], out_comp, OUT_N_LANE_Y)
 
 
 def jog_to_head(cell, v, y, head):
@@ -384,27 +419,30 @@ def wire_inputs(cell, core, template, names):
     data, data_n, clock, clock_n = names
     base_a = core.base_y(0)
     base_b = core.base_y(1)
-    x = template.pin_track_x(core.tracks["data"])
-    tap(cell, x, base_a)
-    draw.via(cell, "Via2", x, base_a)
-    pin_drop(cell, template, core.tracks["data"], data, base_a)
-    q2 = core.cx[1] - TAP_IN
-    tap(cell, q2, base_a)
-    lane(cell, q2, base_a, template.pin_track_x(core.tracks["data_n"]), DATA_LANE_Y)
-    pin_drop(cell, template, core.tracks["data_n"], data_n, DATA_LANE_Y)
-    for track, name, y in ((core.tracks["clock"], clock, base_a), (core.tracks["clock_n"], clock_n, base_b)):
+    for track, name, y in ((core.tracks["data_n"], data_n, base_a), (core.tracks["clock"], clock, base_a),
+                           (core.tracks["clock_n"], clock_n, base_b)):
         x = template.pin_track_x(track)
         tap(cell, x, y)
         draw.via(cell, "Via2", x, y)
         pin_drop(cell, template, track, name, y)
 
+    # Q1's base in column 2: a Metal3 lane under the collector verticals, which start above row A.
+    q1 = core.cx[2] - TAP_IN
+    tap(cell, q1, base_a)
+    reach = draw.VIA_SIZE / 2 + draw.VIA_ENDCAP
+    draw.vwire(cell, "Metal2", q1, DATA_LANE_Y - reach, base_a + 0.10)
+    draw.via(cell, "Via2", q1, DATA_LANE_Y)
+    x = template.pin_track_x(core.tracks["data"])
+    draw.hwire(cell, "Metal3", x - reach, q1 + reach, DATA_LANE_Y)
+    pin_drop(cell, template, core.tracks["data"], data, DATA_LANE_Y)
+
 
 def base_taps(cell, core):
-    """Taps on the bases of Q3 (column 0, right end) and Q4 (column 1, left end), for the cell's wiring."""
+    """Taps on the bases of Q4 (column 1, right end) and Q3 (column 2, left end), for the cell's wiring."""
     y = core.base_y(1)
-    q3 = (round(core.cx[0] + TAP_IN, 3), y)
-    q4 = (round(core.cx[1] - TAP_IN, 3), y)
-    for x, yy in (q3, q4):
+    q4 = (round(core.cx[1] + TAP_IN, 3), y)
+    q3 = (round(core.cx[2] - TAP_IN, 3), y)
+    for x, yy in (q4, q3):
         tap(cell, x, yy)
     return q3, q4
 
@@ -423,7 +461,7 @@ def build(cell, template, data, ports):
     drains = wire_tails(cell, core, devices["tail_nmos"], vee_top, template.vbias_y)
     wire_tail_lines(cell, core, drains)
     heads = place_loads(cell, core, devices["r_load"], devices["r_shift"])
-    wire_collectors(cell, core, template, heads, (ports[5], ports[4]))
+    wire_collectors(cell, core, template, heads, (ports[4], ports[5]))
     wire_inputs(cell, core, template, ports[:4])
     return core
 

@@ -1,0 +1,182 @@
+"""The agreement bench (stelvo/agreement.py): the differential delay against a hand calculation, the pick of
+the worst arc, inputs that must fail, and one figure against a run with half the time step."""
+import concurrent.futures
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from stelvo import agreement, ngspice, spec
+from stelvo.char import waves as wv
+
+ROOT = spec.ROOT
+RAMP_S = 20e-12 / 0.6      # a 20 ps (20 to 80 %) ramp, end to end
+TAU_S = 5e-12
+CROSS_S = 200e-12
+
+
+def rc_crossing_delay(ramp, tau):
+    """Hand calculation: complementary linear ramps over `ramp` into equal RC of `tau`. The difference of the
+    outputs is the difference ramp through one RC, which crosses zero u after the ramp starts, where
+    u - tau (1 - exp(-u / tau)) = ramp / 2 (fixed point, converges for u > tau). Returns u - ramp / 2."""
+    u = ramp / 2 + tau
+    for _ in range(50):
+        u = ramp / 2 + tau * (1 - math.exp(-u / tau))
+    return u - ramp / 2
+
+
+RC_DECK = """rc crossing: complementary ramps into two RC
+VX x 0 pwl(0 0.9 {start} 0.9 {end} 1.3)
+VXN xn 0 pwl(0 1.3 {start} 1.3 {end} 0.9)
+RX x y 1k
+CY y 0 {cap}
+RXN xn yn 1k
+CYN yn 0 {cap}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 0.05p 400p 0 0.05p
+wrdata rc.txt v(x) v(xn) v(y) v(yn)
+quit
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def rc_waves(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    deck = RC_DECK.format(start=CROSS_S - RAMP_S / 2, end=CROSS_S + RAMP_S / 2, cap=TAU_S / 1e3)
+    (folder / "rc.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                         env=ngspice.environment())
+    assert run.returncode == 0, run.stdout + run.stderr
+    return wv.read(folder / "rc.txt")
+
+
+def test_differential_crossing_against_the_hand_calculation(rc_waves):
+    time = rc_waves.time
+    measured = agreement.output_crossing(time, rc_waves["v(y)"], rc_waves["v(yn)"], 100e-12, 390e-12, True)
+    expected = CROSS_S + rc_crossing_delay(RAMP_S, TAU_S)
+    assert measured == pytest.approx(expected, abs=0.5e-12)
+    # the input pair itself crosses at the middle of its ramps
+    inputs = agreement.output_crossing(time, rc_waves["v(x)"], rc_waves["v(xn)"], 100e-12, 390e-12, True)
+    assert inputs == pytest.approx(CROSS_S, abs=0.1e-12)
+
+
+def test_the_swapped_pair_gives_the_opposite_edge(rc_waves):
+    time = rc_waves.time
+    straight = agreement.output_crossing(time, rc_waves["v(y)"], rc_waves["v(yn)"], 100e-12, 390e-12, True)
+    swapped = agreement.output_crossing(time, rc_waves["v(yn)"], rc_waves["v(y)"], 100e-12, 390e-12, False)
+    assert swapped == pytest.approx(straight, abs=1e-15)
+    with pytest.raises(agreement.AgreementError, match="never cross rising"):
+        agreement.output_crossing(time, rc_waves["v(yn)"], rc_waves["v(y)"], 100e-12, 390e-12, True)
+    with pytest.raises(agreement.AgreementError, match="never cross falling"):
+        agreement.output_crossing(time, rc_waves["v(y)"], rc_waves["v(yn)"], 100e-12, 390e-12, False)
+
+
+def test_a_window_with_too_few_samples_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(agreement.AgreementError, match="fewer than 3 samples"):
+        agreement.output_crossing(time, time, -time, 0.5e-9, 0.55e-9, True)
+
+
+# --- the worst arc -----------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_error_pct_is_the_larger_error_in_either_order(order):
+    errors = {"a": (11.0e-12, 10.0e-12), "b": (12.5e-12, 10.0e-12)}   # 10 % and 25 %
+    extracted = {name: errors[name][0] for name in order}
+    schematic = {name: errors[name][1] for name in order}
+    delays = agreement.compare(extracted, schematic)
+    assert agreement.worst(delays).name == "b"
+    assert agreement.report_lines(delays)[-1] == "error_pct = 25.000"
+
+
+def test_an_extracted_delay_below_the_schematic_counts_as_an_error():
+    delays = agreement.compare({"a": 7.0e-12, "b": 10.5e-12}, {"a": 10.0e-12, "b": 10.0e-12})
+    assert agreement.worst(delays).name == "a"
+    assert agreement.report_lines(delays)[-1] == "error_pct = 30.000"
+
+
+def test_an_arc_on_one_side_only_fails():
+    with pytest.raises(agreement.AgreementError, match="one side only: b"):
+        agreement.compare({"a": 1e-12, "b": 1e-12}, {"a": 1e-12})
+
+
+def test_no_arc_and_a_schematic_delay_that_is_not_positive_fail():
+    with pytest.raises(agreement.AgreementError, match="no arc"):
+        agreement.compare({}, {})
+    with pytest.raises(agreement.AgreementError, match="not positive"):
+        agreement.compare({"a": 1e-12}, {"a": -0.5e-12})
+
+
+# --- inputs that must fail ---------------------------------------------------------------------------------
+
+def test_the_schematic_subcircuit_is_renamed_once():
+    text = "** sch\n.subckt stv_latch D D_N CK CK_N Q Q_N VCC VEE VBIAS\nXQ1 a b c d npn13G2\n.ends\n"
+    assert ".subckt stv_latch_schematic D D_N" in agreement.renamed_schematic(text, "stv_latch")
+    with pytest.raises(agreement.AgreementError, match="0 '.subckt stv_latch' lines"):
+        agreement.renamed_schematic(text.replace("stv_latch", "stv_mux2"), "stv_latch")
+    with pytest.raises(agreement.AgreementError, match="2 '.subckt stv_latch' lines"):
+        agreement.renamed_schematic(text + text, "stv_latch")
+
+
+def test_outside_signoff_without_a_corner_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert agreement.main(["stv_latch"]) == 1
+    assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_a_missing_netlist_fails(tmp_path, capsys):
+    code = agreement.main(["stv_latch", "--corner", "tt", "--schematic", str(tmp_path / "none.spice")])
+    assert code == 1
+    assert "no " in capsys.readouterr().err
+
+
+def test_a_garbled_ngspice_output_fails(tmp_path, monkeypatch, netlist_dir):
+    """ngspice 'runs' (a stand-in) and leaves a wrdata file that can't be read: the bench fails."""
+    def fake_ngspice(folder, deck):
+        (pathlib.Path(folder) / "agreement.txt").write_text("time v(q_d_extracted)\n0 0.9\n1e-12 nope\n")
+        return "points = 2\n"
+    monkeypatch.setattr(agreement.runner, "run_ngspice", fake_ngspice)
+    setting = agreement.hand_setting("stv_latch", "tt", folder=tmp_path / "run")
+    setting.extracted = netlist_dir / "stv_latch.spice"
+    with pytest.raises(agreement.AgreementError, match="garbled ngspice output"):
+        agreement.run("stv_latch", setting, netlist_dir / "stv_latch.spice", netlist_dir / "stv_bias.spice")
+
+
+def test_an_ngspice_error_line_fails(tmp_path, monkeypatch, netlist_dir):
+    monkeypatch.setattr(agreement.runner, "run_ngspice",
+                        lambda folder, deck: "Error: unknown subckt: x_d_extracted stv_latch\npoints = 9\n")
+    setting = agreement.hand_setting("stv_latch", "tt", folder=tmp_path / "run")
+    setting.extracted = netlist_dir / "stv_latch.spice"
+    with pytest.raises(agreement.AgreementError, match="unknown subckt"):
+        agreement.run("stv_latch", setting, netlist_dir / "stv_latch.spice", netlist_dir / "stv_bias.spice")
+
+
+# --- one figure against half the time step -------------------------------------------------------------------
+
+def test_latch_delays_against_half_the_time_step(tmp_path):
+    """The extracted netlists come from `make` (make extract), as in `make check`."""
+    extracted = ROOT / "build" / "extracted"
+    missing = [name for name in ("stv_latch.spice", "stv_bias.spice") if not (extracted / name).is_file()]
+    assert not missing, f"build/extracted lacks {', '.join(missing)}: run make first"
+
+    def one(step_s):
+        setting = agreement.hand_setting("stv_latch", "tt", folder=tmp_path / f"step_{step_s * 1e12:g}")
+        return agreement.run("stv_latch", setting, ROOT / "build" / "netlist" / "stv_latch.spice",
+                             extracted / "stv_bias.spice", max_step=step_s)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        coarse, fine = pool.map(one, (agreement.MAX_STEP_S, agreement.MAX_STEP_S / 2))
+    for a, b in zip(coarse, fine):
+        assert a.name == b.name
+        assert a.extracted_s == pytest.approx(b.extracted_s, abs=0.2e-12), a.name
+        assert a.schematic_s == pytest.approx(b.schematic_s, abs=0.2e-12), a.name

@@ -72,7 +72,11 @@ empty HOME.
   a small bench runner (stelvo/benchrun.py), the datasheet writer, the KLayout LVS verdict
   (stelvo/lvs_klayout.py), the port-direction check (stelvo/port_directions.py) and the Python package set-up.
 - benches/: the signoff benches (plain ngspice decks that print `name = value`): bias_ref, latch_levels,
-  mux2_levels, bias_startup, vee_sense. benches/dev/ holds the design decks of stv_bias.
+  mux2_levels, mux2_chain, bias_startup, vee_sense. benches/dev/ holds the design decks of stv_bias. The
+  agreement benches latch_agreement and mux2_agreement are command benches (stelvo/agreement.py): they run the
+  extracted netlist and the xschem netlist, its subcircuit renamed, side by side in one transient, and print
+  the largest difference of their differential delays. `python3 -m stelvo.agreement CELL --corner tt` runs one
+  by hand after `make`.
 - xschem/: schematics and symbols, the source of truth for every netlist.
 - signoff/: the locked specification and limits, the project's configurations and the pending list.
 - lef/: committed LEF abstracts, written by stelvo/lef.py (`make lef-commit`).
