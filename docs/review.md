@@ -24,14 +24,14 @@ the parts that the issue "Use case 1, proof" added are at the end.
 
 | id | finding | fix | test or run | result |
 |---|---|---|---|---|
-| R1 | extracted and schematic delays differ by 25 to 43 % | locked rows latch_delay_agreement and mux2_delay_agreement (20 %); core layout reworked | the command benches latch_agreement and mux2_agreement | not built (pending: stelvo*:spec:*_delay_agreement, brief:agreement) |
+| R1 | extracted and schematic delays differ by 25 to 43 % | locked rows latch_delay_agreement and mux2_delay_agreement (20 %); core layout reworked | the command benches latch_agreement and mux2_agreement (stelvo/agreement.py); tests/test_agreement.py holds the differential delay to a hand calculation and one run to a run at half the time step | the rework took the worst arc from 43.0 % to 21.8 % (stv_latch, CK to Q, tt) and from 40.9 % to 22.2 % (stv_mux2, S to Y, ss), 22.3 % at ss_cold and ff_cold; the data arcs agree within 14 %. The output-to-output capacitance fell from 2.81 to 0.88 fF (stv_latch) and from 1.82 to 0.52 fF (stv_mux2). Not met: pending stelvo*:spec:*_delay_agreement names the cause. Figures from .ci/run on a fresh clone of 7b3993c (433 tests passed, SIGNOFF OPEN with every failing item in signoff/pending) and `make cold` on the same commit |
 | R2 | the swing leaves its band under mismatch at both supply ends | locked mismatch rows; stv_bias mended | the eight *_mismatch_* rows, 30 samples at tt | not built: the levels benches print no least or greatest figure yet (pending: stelvo*:spec:latch_*_mismatch_*, stelvo*:spec:mux2_*_mismatch_*) |
-| R3 | no corner reaches the fast extreme | ff_cold corner in `make cold` with its Liberty | `make cold` | the corner is in the locked cold limits; its Liberty is not built, and at ff_cold, 1.65 V latch_levels finds no operating point (`make cold` in this issue; pending: stelvo_cold:liberty:run, stelvo_cold:spec:latch_swing and the rows beside them) |
+| R3 | no corner reaches the fast extreme | ff_cold corner in `make cold` with its Liberty | `make cold` | the corner is in the locked cold limits. The levels benches now find their operating point there (gmin 1e-14 S, no nodeset) and the rows pass, the current at 959.2 uA against 960 (`make cold` in the issue "Use case 1, agreement"); its Liberty is not built (pending: stelvo_cold:liberty:run and the rows beside it) |
 | R4 | rows that share a rail fail NBL.b | half of each spacing rule from the top and bottom edges; stv_stack under signoff | the array cell stv_stack | not built (pending: brief:abutment-arrays) |
 | R5 | the plan's own abutment sweep repeats signoff | arrays listed as cells | the array cells stv_abut and stv_stack | the own sweep is dropped from the plan and the pending list; the arrays are not built (pending: brief:abutment-arrays) |
 | R6 | arrays would fail the checks that every listed cell gets | each array with a LEF, verilog = "", fixture = "" and a DC bench | the arrays under `signoff run` | not built (pending: brief:abutment-arrays) |
 | R7 | the port-direction check repeated signoff's liberty check | compare the xschem symbol and schematic with the LEF only | tests/test_port_directions.py; `make port-directions` in `make check` | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): stv_latch 9, stv_mux2 11 and stv_bias 3 ports agree |
-| R8 | the layout rework breaks the fault patches | the issue "agreement" carries the three faults over | the faults check of `signoff run` on every landing | the three patches and their [[fault]] entries exist and are caught (rows below); a patch that no longer applies fails the faults check. The rework is not done yet (issue "Use case 1, agreement") |
+| R8 | the layout rework breaks the fault patches | the issue "agreement" carries the three faults over | the faults check of `signoff run` on every landing; tests/test_lvs_klayout.py | after the rework the three patches were remade where the code had moved, with the same faults; all six fault items pass in .ci/run on a fresh clone of 7b3993c (433 tests passed, SIGNOFF OPEN with every failing item in signoff/pending) |
 | R9 | no plain deck can name a tail source in an rc extraction | the rail bench as a command bench over $SIGNOFF_NETLIST | ser2_rails | not built (pending: stelvo*:spec:ser2_*, brief:rail-bench) |
 | R10 | three issues were larger than three hours | split into smaller issues | issue sizes | followed in the issue plan |
 | R11 | a failing kit LVS fails `make check` whatever the pending list says | project rows lvs-klayout:CELL, printed as open; a row whose cell matches fails | tests/test_lvs_klayout.py (judge and the command line) | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): every cell matches, so signoff/pending holds no lvs-klayout row. stv_bias matches since its schematic carries the ntap1 and gives QB's LVS line as Nx = 8, m = 1 |
