@@ -228,7 +228,7 @@ def main(argv=None):
         setting = hand_setting(args.cell, args.corner, args.vdd) if args.corner else signoff_setting(args.cell)
         schematic = args.schematic or ROOT / "build" / "netlist" / f"{args.cell}.spice"
         delays = run(args.cell, setting, schematic, args.bias, args.max_step_ps * 1e-12)
-    except (AgreementError, spec.SpecError) as error:
+    except (AgreementError, CharError, spec.SpecError) as error:
         print(f"agreement: {args.cell}: {error}", file=sys.stderr)
         return 1
     print("\n".join(report_lines(delays)))

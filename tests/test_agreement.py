@@ -137,7 +137,14 @@ def test_outside_signoff_without_a_corner_fails(monkeypatch, capsys):
 def test_a_missing_netlist_fails(tmp_path, capsys):
     code = agreement.main(["stv_latch", "--corner", "tt", "--schematic", str(tmp_path / "none.spice")])
     assert code == 1
-    assert "no " in capsys.readouterr().err
+    assert "no schematic netlist" in capsys.readouterr().err
+
+
+def test_a_cell_without_a_plan_fails_with_a_message(tmp_path, capsys, netlist_dir):
+    code = agreement.main(["stv_bias", "--corner", "tt", "--schematic", str(netlist_dir / "stv_bias.spice"),
+                           "--bias", str(netlist_dir / "stv_bias.spice")])
+    assert code == 1
+    assert "no characterisation plan for 'stv_bias'" in capsys.readouterr().err
 
 
 def test_a_garbled_ngspice_output_fails(tmp_path, monkeypatch, netlist_dir):

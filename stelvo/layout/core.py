@@ -9,8 +9,8 @@ Placement (x to the right, y up):
   taken to VBIAS at the middle; tail 1 left, tail 0 right.
 - the two output nets each rise on one Metal3 vertical between columns 1 and 2, 2.5 um apart, from the
   collectors to the load heads over row B. The true output pin sits on its vertical and the complement pin
-  on the next track, so the outputs run side by side nowhere. The loads lie head to head over the verticals,
-  their far ends joined (node p) to the level-shift resistor over column 0.
+  on the next track, so the output wires run side by side only at the two pins. The loads lie head to head
+  over the verticals, their far ends joined (node p) to the level-shift resistor over column 0.
 Metal2 runs horizontally (tail lines, short jogs and lanes), Metal3 vertically; Metal4 holds only pins.
 
 Each cell's own wiring is the bases of Q3 and Q4 (base_taps, tap and lane help with it).
