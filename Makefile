@@ -45,13 +45,14 @@ char: extract
 	$(PYTHON) -m stelvo.liberty --cells $(LOGIC_CELLS) --corners tt ss
 	$(PYTHON) -m stelvo.verilog --lib build/lib/stelvo_tt_1p50V_27C.lib $(LOGIC_CELLS)
 
-# The slow-cold corner's Liberty (ss, wcs, 1.35 V, -40 C), for `make cold`; outside CI.
+# The Liberty of the cold corners for `make cold`, outside CI: slow-cold (ss, wcs, 1.35 V, -40 C) and fast-cold
+# (ff, bcs, 1.65 V, -40 C), in build/lib.
 char-cold: extract
-	$(PYTHON) -m stelvo.char --workers $(CHAR_WORKERS) --cells $(LOGIC_CELLS) --corners ss_cold
-	$(PYTHON) -m stelvo.liberty --cells $(LOGIC_CELLS) --corners ss_cold
+	$(PYTHON) -m stelvo.char --workers $(CHAR_WORKERS) --cells $(LOGIC_CELLS) --corners ss_cold ff_cold
+	$(PYTHON) -m stelvo.liberty --cells $(LOGIC_CELLS) --corners ss_cold ff_cold
 
 # Copies the rebuilt Liberty and Verilog over the committed views; signoff's rebuilt check compares them.
-# Run `make char-cold` first to commit the cold Liberty too.
+# Run `make char-cold` first to commit the cold Liberty (ss_cold and ff_cold) too.
 char-commit: char
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
@@ -73,7 +74,8 @@ signoff:
 	mkdir -p build/signoff
 	signoff run signoff/stelvo.toml 2>&1 | tee $(SIGNOFF_LOG); exit $${PIPESTATUS[0]}
 
-# The slow-cold corner (ss, wcs, 1.35 V, -40 C), outside CI (signoff/stelvo_cold.limits.toml).
+# The cold corners, slow-cold (ss, wcs, 1.35 V, -40 C) and fast-cold (ff, bcs, 1.65 V, -40 C), beside tt;
+# outside CI (signoff/stelvo_cold.limits.toml).
 cold: char-cold
 	mkdir -p build/signoff
 	signoff run signoff/stelvo_cold.toml 2>&1 | tee build/signoff/stelvo_cold.out; exit $${PIPESTATUS[0]}

@@ -44,8 +44,9 @@ def corner_of(name, bench):
         raise BenchError(f"{bench}: {error}") from None
 
 
-def deck_text(deck_path, netlists, corner_name, vdd, params=None):
-    """The deck as ngspice runs it: header, the deck's lines after its title, nothing else changed."""
+def deck_text(deck_path, netlists, corner_name, vdd, params=None, seed=None):
+    """The deck as ngspice runs it: header, the deck's lines after its title, nothing else changed. With a
+    seed, one mismatch sample: the kit's mismatch sections and `.option seed`."""
     deck_path = pathlib.Path(deck_path)
     bench = deck_path.stem
     corner = corner_of(corner_name, bench)
@@ -54,10 +55,12 @@ def deck_text(deck_path, netlists, corner_name, vdd, params=None):
     body = deck_path.read_text().splitlines()[1:]
     lines = [f"* {bench} at {corner_name}, vdd = {vdd} V, {corner.temp:g} C (stelvo/benchrun.py)"]
     try:
-        lines += model_lines(corner)
+        lines += model_lines(corner, mismatch=seed is not None)
     except NgspiceSetupError as error:
         raise BenchError(f"{bench}: {error}") from None
     lines += [f".temp {corner.temp:g}", f".param vdd={vdd}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     for netlist in netlists:
         netlist = pathlib.Path(netlist)
@@ -98,10 +101,11 @@ def parse_figures(output, bench, wanted=()):
     return figures
 
 
-def run(deck_path, netlists, corner="tt", vdd=1.5, workdir=None, wanted=(), params=None):
-    """Runs the deck once; returns {name: [values]}. The run folder is left for reading."""
-    bench = pathlib.Path(deck_path).stem
-    text = deck_text(deck_path, netlists, corner, vdd, params)
+def run(deck_path, netlists, corner="tt", vdd=1.5, workdir=None, wanted=(), params=None, seed=None):
+    """Runs the deck once (with a seed, one mismatch sample); returns {name: [values]}. The run folder is left
+    for reading."""
+    bench = pathlib.Path(deck_path).stem if seed is None else f"{pathlib.Path(deck_path).stem} seed {seed}"
+    text = deck_text(deck_path, netlists, corner, vdd, params, seed)
     folder = pathlib.Path(tempfile.mkdtemp(prefix=f"{bench}-{corner}-{vdd}-", dir=workdir))
     (folder / "run.sp").write_text(text)
     try:

@@ -2,12 +2,14 @@
 
 It reads the spec rows that signoff judged (build/signoff/NAME/spec/values.csv) and the figures of the run
 (build/signoff/NAME/report.json) for each configuration given, and the kit's LEF for the area of the kit cell
-beside each Stelvo cell. It writes, per row, the least and greatest value at each corner and supply, and names
-the command and commit of each run. A missing file, row or column fails with a message.
+beside each Stelvo cell. It writes, per row, the least and greatest value at each corner and supply, the mean,
+sigma and judged figure of each mismatch row, and names the command and commit of each run. A missing file, row
+or column fails with a message.
 
     python3 -m stelvo.datasheet --run stelvo="make signoff" --run stelvo_cold="make cold" stv_latch stv_mux2
 """
 import argparse
+import collections
 import csv
 import json
 import os
@@ -26,6 +28,12 @@ CELL_ROWS = {
     "stv_mux2": ["mux2_swing", "mux2_current", "mux2_tail_node", "mux2_delay_agreement", "mux2_chain_stage_delay"],
 }
 SHARED_ROWS = ["bias_tail", "bias_startup_vbias", "bias_startup_tail", "vee_sensitivity"]
+MISMATCH_ROWS = {
+    "stv_latch": ["latch_swing_mismatch_least", "latch_swing_mismatch_greatest",
+                  "latch_current_mismatch_least", "latch_current_mismatch_greatest"],
+    "stv_mux2": ["mux2_swing_mismatch_least", "mux2_swing_mismatch_greatest",
+                 "mux2_current_mismatch_least", "mux2_current_mismatch_greatest"],
+}
 KIT_BESIDE = {"stv_latch": "sg13g2_dlhq_1", "stv_mux2": "sg13g2_mux2_1"}
 # Delay arcs (our pin, our related pin, the kit cell's pin, its related pin) and constraints (our pin, related,
 # timing type, then the kit's) shown beside the kit cell.
@@ -38,14 +46,15 @@ CONSTRAINTS = {
                   ("D", "CK", "hold_rising", "D", "GATE", "hold_falling")],
     "stv_mux2": [],
 }
-# The kit's Liberty at the supply of each of our corners (1.50 V typical, 1.35 V slow); the kit has none at
-# 1.35 V and -40 C, so ss_cold stands alone.
+# The kit's Liberty at the supply of each of our corners (1.50 V typical, 1.35 V slow). The kit has none at
+# -40 C, so ss_cold (1.35 V) and ff_cold (1.65 V) stand alone.
 KIT_LIBS = {"tt": "sg13g2_stdcell_typ_1p50V_25C.lib", "ss": "sg13g2_stdcell_slow_1p35V_125C.lib"}
 # The comparison point of the issue "Use case 1, models": 50 ps input slew, 10 fF load.
 SLEW_NS = 0.05
 LOAD_PF = 0.01
-# "tt vdd=1.35", or "tt" for a row run at its corner's own supply
-WHERE = re.compile(r"^(?P<corner>[^\s=]+)(?: vdd=(?P<vdd>[0-9.]+))?$")
+# "tt vdd=1.35", or "tt" for a row run at its corner's own supply. A statistic row adds ", 3sigma of 30 samples".
+WHERE = re.compile(r"^(?P<corner>[^\s=,]+)(?: vdd=(?P<vdd>[0-9.]+))?"
+                   r"(?:, (?P<statistic>\S+) of (?P<samples>\S+) samples)?$")
 # The agreement bench of each cell (stelvo/agreement.py) and its condition, a grid point of our Liberty.
 AGREEMENT_BENCH = {"stv_latch": "latch_agreement", "stv_mux2": "mux2_agreement"}
 DIFFERENTIAL_SLEW_NS = 0.02
@@ -57,12 +66,26 @@ class DatasheetError(Exception):
     pass
 
 
+# The spread of a 3sigma row at one corner and supply
+Mismatch = collections.namedtuple("Mismatch", "mean sigma samples")
+
+
 def read_values(path):
-    """{row: {(corner, vdd): [values]}} from a values.csv."""
+    """{row: {(corner, vdd): [values]}} of the plain rows of a values.csv."""
+    return read_results(path)[0]
+
+
+def read_mismatch(path):
+    """{row: {(corner, vdd): Mismatch}} of the 3sigma rows of a values.csv."""
+    return read_results(path)[1]
+
+
+def read_results(path):
+    """(plain rows, 3sigma rows) of a values.csv, as read_values and read_mismatch give them."""
     path = pathlib.Path(path)
     if not path.exists():
         raise DatasheetError(f"missing file {path}")
-    values = {}
+    values, pairs = {}, {}
     with path.open() as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
@@ -75,9 +98,41 @@ def read_values(path):
                 raise DatasheetError(f"{path}:{number}: garbled value {record['value']!r}") from None
             if not match:
                 raise DatasheetError(f"{path}:{number}: garbled where {record['where']!r}")
-            key = (match["corner"], float(match["vdd"]) if match["vdd"] else corner_vdd(match["corner"], path))
-            values.setdefault(record["row"], {}).setdefault(key, []).append(value)
-    return values
+            try:
+                vdd = float(match["vdd"]) if match["vdd"] else corner_vdd(match["corner"], path)
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: garbled where {record['where']!r}") from None
+            key = (match["corner"], vdd)
+            if match["statistic"] is None:
+                values.setdefault(record["row"], {}).setdefault(key, []).append(value)
+                continue
+            if match["statistic"] != "3sigma":
+                raise DatasheetError(f"{path}:{number}: statistic {match['statistic']!r}, only 3sigma is known")
+            if not match["samples"].isdigit() or int(match["samples"]) == 0:
+                raise DatasheetError(f"{path}:{number}: garbled sample count {match['samples']!r}")
+            pairs.setdefault(record["row"], {}).setdefault(key, []).append((number, int(match["samples"]), value))
+    both = sorted(set(values) & set(pairs))
+    if both:
+        raise DatasheetError(f"{path}: row {both[0]} has both plain and 3sigma lines")
+    return values, {name: {key: mismatch_of(path, name, key, lines) for key, lines in keys.items()}
+                    for name, keys in pairs.items()}
+
+
+def mismatch_of(path, name, key, lines):
+    """signoff writes each 3sigma row as a pair of lines, mean - 3 sigma first, then mean + 3 sigma."""
+    corner, vdd = key
+    if len(lines) != 2:
+        raise DatasheetError(f"{path}: row {name} at {corner} vdd={vdd:g} has {len(lines)} 3sigma lines (lines "
+                             f"{', '.join(str(number) for number, _s, _v in lines)}), want a pair: mean - 3 sigma, "
+                             "then mean + 3 sigma")
+    (first, first_samples, low), (second, second_samples, high) = lines
+    if first_samples != second_samples:
+        raise DatasheetError(f"{path}:{second}: row {name} at {corner} vdd={vdd:g} has {second_samples} samples, "
+                             f"line {first} {first_samples}")
+    if low > high:
+        raise DatasheetError(f"{path}:{first}: row {name} at {corner} vdd={vdd:g}: mean - 3 sigma {low:g} is above "
+                             f"mean + 3 sigma {high:g} on line {second}")
+    return Mismatch((low + high) / 2, (high - low) / 6, first_samples)
 
 
 def corner_vdd(name, path):
@@ -134,6 +189,43 @@ def row_lines(name, row, measured, run_label, vdds, skip_corners=()):
     return lines
 
 
+def judged(name, row, mismatch):
+    """(figure, met) of a 3sigma row: mean - 3 sigma against its min, or mean + 3 sigma against its max."""
+    low, high = row.get("min"), row.get("max")
+    if (low is None) == (high is None):
+        raise DatasheetError(f"row {name}: a 3sigma row needs exactly one of min and max")
+    if low is not None:
+        figure = mismatch.mean - 3 * mismatch.sigma
+        return figure, figure >= low
+    figure = mismatch.mean + 3 * mismatch.sigma
+    return figure, figure <= high
+
+
+def mismatch_lines(name, row, mismatch, run_label, vdds, skip_corners=()):
+    """One table line per corner of this run: mean / sigma / judged figure and the verdict at each supply."""
+    if row.get("statistic") != "3sigma":
+        raise DatasheetError(f"row {name} is not a 3sigma row of the specification")
+    if name not in mismatch:
+        raise DatasheetError(f"row {name} has no 3sigma pairs in the run {run_label}")
+    corners = sorted({corner for corner, _vdd in mismatch[name]} - set(skip_corners))
+    lines = []
+    for corner in corners:
+        cells, samples = [], set()
+        for vdd in vdds:
+            if (corner, vdd) not in mismatch[name]:
+                cells.append("-")
+                continue
+            spread = mismatch[name][(corner, vdd)]
+            figure, met = judged(name, row, spread)
+            samples.add(spread.samples)
+            cells.append(f"{number(spread.mean)} / {number(spread.sigma)} / {number(figure)} "
+                         + ("met" if met else "not met"))
+        lines.append(f"| {name} | {row.get('unit', '')} | {limit_text(row)} | "
+                     + ", ".join(str(count) for count in sorted(samples)) + f" | {corner} | "
+                     + " | ".join(cells) + f" | {run_label} |")
+    return lines
+
+
 def kit_lef():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -158,7 +250,8 @@ def commit_of_tree():
 
 
 def datasheet(cell, runs, rows, data, commit, differential=None):
-    """runs: [(label, command, values, figures)] in order; a corner shown by an earlier run is not repeated.
+    """runs: [(label, command, values, mismatch, figures)] in order; a corner shown by an earlier run is not
+    repeated.
     differential: {corner: {arc: {"extracted": ps, "schematic": ps}}} of the cell's agreement bench, or None
     to leave that section out."""
     cell_spec = spec.cell(data, cell)
@@ -166,27 +259,22 @@ def datasheet(cell, runs, rows, data, commit, differential=None):
     lines = [f"# {cell}", "", f"{what[0].upper()}{what[1:]}.", "",
              "Generated by `python3 -m stelvo.datasheet` from the sign-off runs named below; do not edit.",
              "", "## Runs", ""]
-    for label, command, _values, _figures in runs:
+    for label, command, _values, _mismatch, _figures in runs:
         lines.append(f"- {label}: `{command}` on commit {commit}, extracted netlists, VBIAS from stv_bias.")
-    vdds = sorted({vdd for _l, _c, values, _f in runs for row in values.values() for _corner, vdd in row})
+    vdds = sorted({vdd for _l, _c, values, _m, _f in runs for row in values.values() for _corner, vdd in row})
     lines += ["", "## Sign-off rows", "",
               "Each value is the least and greatest over the bench's states at that corner and supply.", "",
               "| row | unit | limit | corner | " + " | ".join(f"{v:.2f} V" for v in vdds) + " | run |",
               "|---" * (5 + len(vdds)) + "|"]
-    for name in CELL_ROWS[cell] + SHARED_ROWS:
-        if name not in rows:
-            raise DatasheetError(f"no [[spec]] row named {name}")
-        shown = set()
-        for label, _command, values, _figures in runs:
-            lines += row_lines(name, rows[name], values, label, vdds, shown)
-            shown |= {corner for corner, _vdd in values.get(name, {})}
+    lines += lines_over_runs(CELL_ROWS[cell] + SHARED_ROWS, rows, [(r[0], r[2]) for r in runs], vdds, row_lines)
+    lines += mismatch_section(cell, runs, rows)
     area = None
-    for _label, _command, _values, figures in runs:
+    for _label, _command, _values, _mismatch, figures in runs:
         area = figures.get(f"{cell}.area_um2", area)
     if area is None:
         raise DatasheetError(f"no figure {cell}.area_um2 in the runs")
     kit = KIT_BESIDE[cell]
-    lines += ["", "## Area", "", "| cell | area (um2) | source |", "|---|---|---|",
+    lines += ["## Area", "", "| cell | area (um2) | source |", "|---|---|---|",
               f"| {cell} | {area:.2f} | signoff figure {cell}.area_um2 |",
               f"| {kit} | {kit_area(kit):.2f} | the kit's sg13g2_stdcell LEF SIZE |", ""]
     pending = pending_model_rows()
@@ -199,6 +287,34 @@ def datasheet(cell, runs, rows, data, commit, differential=None):
                   "Timing at a corner needs that corner's Liberty. signoff/pending holds:", ""]
         lines += [f"- {key}: {reason}" for key, reason in pending] + [""]
     return "\n".join(lines)
+
+
+def mismatch_section(cell, runs, rows):
+    vdds = sorted({vdd for _l, _c, _v, mismatch, _f in runs for row in mismatch.values() for _corner, vdd in row})
+    lines = ["", "## Under mismatch", "",
+             "Each sample is one draw of device mismatch, in which the levels bench takes the least and the "
+             "greatest swing and current over the cell's states. A least row is judged on mean - 3 sigma of the "
+             "least values over the samples, and a greatest row on mean + 3 sigma of the greatest values.", "",
+             "Each supply gives mean / sigma / judged figure in the row's unit, then whether the judged figure "
+             "meets the limit.", "",
+             "| row | unit | limit | samples | corner | " + " | ".join(f"{v:.2f} V" for v in vdds) + " | run |",
+             "|---" * (6 + len(vdds)) + "|"]
+    lines += lines_over_runs(MISMATCH_ROWS[cell], rows, [(r[0], r[3]) for r in runs], vdds, mismatch_lines)
+    return lines + [""]
+
+
+def lines_over_runs(names, rows, labelled, vdds, render):
+    """render's table lines for each named row over the runs, (label, {row: {(corner, vdd): ...}}) in order;
+    a corner that an earlier run showed is not shown again."""
+    lines = []
+    for name in names:
+        if name not in rows:
+            raise DatasheetError(f"no [[spec]] row named {name}")
+        shown = set()
+        for label, found in labelled:
+            lines += render(name, rows[name], found, label, vdds, shown)
+            shown |= {corner for corner, _vdd in found.get(name, {})}
+    return lines
 
 
 def corner_libs():
@@ -239,7 +355,8 @@ def timing_lines(cell, libs, commit):
     kit = KIT_BESIDE[cell]
     lines = ["## Timing", "",
              f"Rise / fall in ps at {SLEW_NS * 1000:.0f} ps input slew and {LOAD_PF * 1000:.0f} fF load, read from "
-             f"the committed Liberty (`make char` on commit {commit}, extracted netlists, stv_bias in the fixture) "
+             f"the committed Liberty (`make char`, and `make char-cold` for the cold corners, on commit {commit}, "
+             "extracted netlists, stv_bias in the fixture) "
              f"and from the kit's Liberty for {kit} (bilinear between its grid points). Delays are 50 % to 50 % "
              "of each pin's own swing.", "",
              f"| arc | corner | {cell} (ps) | {kit} arc | {kit} (ps) |", "|---|---|---|---|---|"]
@@ -359,7 +476,7 @@ def pending_model_rows(path=ROOT / "signoff" / "pending"):
 
 def load_run(name):
     folder = ROOT / "build" / "signoff" / name
-    values = read_values(folder / "spec" / "values.csv")
+    values, mismatch = read_results(folder / "spec" / "values.csv")
     report = folder / "report.json"
     if not report.exists():
         raise DatasheetError(f"missing file {report}")
@@ -367,7 +484,7 @@ def load_run(name):
         figures = json.loads(report.read_text()).get("figures", {})
     except (json.JSONDecodeError, AttributeError):
         raise DatasheetError(f"{report}: not a signoff report") from None
-    return values, figures
+    return values, mismatch, figures
 
 
 def main(argv=None):
@@ -385,10 +502,10 @@ def main(argv=None):
             name, _, command = item.partition("=")
             if not command:
                 raise DatasheetError(f"--run {item!r}: want NAME=COMMAND")
-            values, figures = load_run(name)
-            runs.append((name, command, values, figures))
+            values, mismatch, figures = load_run(name)
+            runs.append((name, command, values, mismatch, figures))
         differential = {cell: {} for cell in args.cells}
-        for name, _command, _values, _figures in runs:
+        for name, _command, _values, _mismatch, _figures in runs:
             for cell in args.cells:
                 if cell in AGREEMENT_BENCH:
                     found = read_differential(ROOT / "build" / "signoff" / name / "spec" / AGREEMENT_BENCH[cell])

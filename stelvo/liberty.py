@@ -50,7 +50,8 @@ def load_char(path):
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise LibertyError(f"missing characterisation {path}: run `make char`") from None
+        raise LibertyError(f"missing characterisation {path}: run `make char`, or `make char-cold` for a cold "
+                           "corner") from None
     except json.JSONDecodeError as error:
         raise LibertyError(f"{path}: garbled JSON: {error}") from None
     for key in ("cell", "corner", "netlists", "slews_s", "loads_f", "arcs", "energy", "capacitance_f", "leakage",

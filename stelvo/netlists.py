@@ -15,7 +15,7 @@ schematic ptap1 from VEE to VEE failed LVS ("Netlists don't match", TAP unmatche
 matched (probe on the drawn stv_latch.gds and stv_mux2.gds).
 An NWell is a net of its own, so the deck does extract an ntap1: stv_bias carries one (TAPN, VCC to the PMOS
 bulk net `well`) in both forms, and signoff's lvs takes it as a wire. The kit symbol's LVS line writes an
-npn13G2's Nx as m, while the deck reads Nx; QB (Nx = 8) overrides lvs_format in the schematic to give Nx and m = 1.
+npn13G2's Nx as m, while the deck reads Nx; each QB (Nx = 4) overrides lvs_format in the schematic to give Nx and m = 1.
 Nothing is edited after xschem: the module only checks what xschem wrote. xschem exits 0 even when it writes
 nothing or leaves a device out ("IS MISSING"), so every file is read back and checked; a problem fails the run
 with a message that names the cell.

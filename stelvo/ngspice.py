@@ -105,12 +105,18 @@ def kit_dir():
     return pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def model_lines(corner):
-    """The .lib lines of a Corner."""
+# The model parts whose sections have a *_mismatch twin in the kit, as signoff loads them for its samples.
+MISMATCH_PARTS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+
+
+def model_lines(corner, mismatch=False):
+    """The .lib lines of a Corner; with mismatch, the kit's per-instance mismatch sections."""
     folder = kit_dir() / "models"
     dio = corner.process if corner.process in ("ss", "ff") else "tt"
     sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
                 "CAP": f"cap_{corner.cap}", "HBT": f"hbt_{corner.hbt}", "DIO": f"dio_{dio}"}
+    if mismatch:
+        sections = {part: section + ("_mismatch" if part in MISMATCH_PARTS else "") for part, section in sections.items()}
     return [f".lib {folder}/corner{part}.lib {section}" for part, section in sections.items()]
 
 

@@ -250,17 +250,17 @@ def test_bias_ref_against_standin_mirror_ratio(tmp_path):
 def with_reference_sense(bias_netlist, out_dir):
     """A copy of stv_bias.spice with VREFSENSE, a 0 V source, in the drain lead of its replica MREF."""
     text = bias_netlist.read_text()
-    line = re.search(r"^XMREF VBIAS VBIAS (VEE VEE sg13_lv_nmos .*)$", text, re.MULTILINE)
-    assert line, "stv_bias has no diode-connected replica XMREF on VBIAS"
+    line = re.search(r"^XMREF (\S+) VBIAS (VEE VEE sg13_lv_nmos .*)$", text, re.MULTILINE)
+    assert line, "stv_bias has no replica XMREF on VBIAS"
     out = out_dir / "stv_bias.spice"
-    out.write_text(text.replace(line.group(0), f"VREFSENSE VBIAS ref_d 0\nXMREF ref_d VBIAS {line.group(1)}"))
+    out.write_text(text.replace(line.group(0), f"VREFSENSE {line.group(1)} ref_d 0\nXMREF ref_d VBIAS {line.group(2)}"))
     return out
 
 
 def test_bias_ref_against_bias_mirror_ratio(netlist_dir, tmp_path):
-    """stv_bias's replica MREF is a tail of devices.bias.replica's width at the tail's length: a unit tail
-    carries (tail w / replica w) times MREF's current. MREF's drain is VBIAS (about 0.59 V), the tail's about
-    0.47 V, so the tail carries about 3% less: 5% allowed; a ratio off by 2 is far outside."""
+    """stv_bias's replica MREF is a tail of devices.bias.replica's width at the tail's length, its drain held
+    near a settled tail node: a unit tail carries (tail w / replica w) times MREF's current. 5% allowed (the
+    replica's drain sits within 20 mV of the tail's); a ratio off by 2 is far outside."""
     tail, replica = DATA["devices"]["tail_nmos"], DATA["devices"]["bias"]["replica"]
     assert tail["l_um"] == replica["l_um"]
     ratio = tail["w_um"] / replica["w_um"]

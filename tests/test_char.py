@@ -4,7 +4,9 @@
   taken for the right one; a swing just short of the least fails.
 - Worst cases: the slowest side state, the larger of rise and fall, each given unequal values in both orders.
 - A garbled, truncated or headless ngspice output, an ngspice error line, a run that did not finish, a missing
-  netlist and a missing corner each fail with a message.
+  netlist and a missing corner each fail with a message; an unknown corner stops the run before any ngspice.
+- `make char-cold` characterises and writes every cold corner that `make char` leaves, ff_cold among them, and
+  the ff_cold deck takes its process, models, supply and temperature from the cold limits file.
 - The delay measure against a hand value: 1 kOhm into 100 fF, 0.69 RC = 69.3 ps, within 2 % (one ngspice run).
 - Setup push-out: just past the limit fails, just inside passes, for a negative far delay too.
 - The setup and hold search with the verdict at each gap chosen by the test: it fails when both ends of its
@@ -15,6 +17,8 @@
 The second simulation of a Liberty delay with another time step is in test_liberty.py.
 """
 import pathlib
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -162,6 +166,13 @@ def test_missing_corner_fails():
         corners.get("ff")
 
 
+def test_unknown_corner_stops_the_run_before_any_ngspice(tmp_path, capsys):
+    assert cli.main(["--cells", "stv_latch", "--corners", "ff_cold", "nokit_cold", "--out", str(tmp_path)]) == 1
+    printed = capsys.readouterr()
+    assert re.search(r"unknown corner 'nokit_cold'; the limits files hold .*\bff_cold\b", printed.err), printed.err
+    assert printed.out == "" and not (tmp_path / "stv_latch").exists()
+
+
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(CharError, match="missing file"):
         corners.load(tmp_path / "none.toml")
@@ -170,6 +181,63 @@ def test_missing_limits_file_fails(tmp_path):
 def test_unknown_cell_has_no_plan():
     with pytest.raises(CharError, match="no characterisation plan"):
         plan.cell_plan("stv_xor_sym")
+
+
+# The cold corners of make char-cold
+
+def dry_run(target):
+    done = subprocess.run(["make", "-n", target], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def corners_of(recipe, module):
+    """The corners that the recipe's `python3 -m module` line names."""
+    for line in recipe.splitlines():
+        words = line.split()
+        if module in words and "--corners" in words:
+            found = []
+            for word in words[words.index("--corners") + 1:]:
+                if word.startswith("--"):
+                    break
+                found.append(word)
+            return found
+    pytest.fail(f"no `{module} --corners` line in:\n{recipe}")
+
+
+def test_char_cold_makes_every_cold_corner_that_char_leaves():
+    recipe = dry_run("char-cold")
+    made = {module: corners_of(recipe, module) for module in ("stelvo.char", "stelvo.liberty")}
+    assert all("ff_cold" in names for names in made.values()), made
+    cold = set(corners.load(corners.COLD_LIMITS)) - set(corners_of(dry_run("char"), "stelvo.char"))
+    for module, names in made.items():
+        assert sorted(names) == sorted(cold), module
+
+
+def test_ff_cold_deck_takes_its_corner_from_the_limits_file(tmp_path):
+    data = spec.load()
+    paths = {"cell": tmp_path / "stv_mux2.spice", "bias": tmp_path / "stv_bias.spice"}
+    paths["cell"].write_text(f".subckt stv_mux2 {' '.join(data['cells']['stv_mux2']['ports'])}\n.ends\n")
+    paths["bias"].write_text(".subckt stv_bias VCC VEE VBIAS\n.ends\n")
+    corner = corners.get("ff_cold")
+    assert (corner.process, corner.res, corner.cap, corner.hbt, corner.vdd, corner.temp) == \
+        ("ff", "bcs", "bcs", "bcs", 1.65, -40.0)
+    instances = plan.cell_plan("stv_mux2")["instances"]
+    lines = decks.tran("stv_mux2", corner, instances, 20e-12, 10e-15, paths, data, "out.txt").splitlines()
+    sections = [line.split()[-1] for line in lines if line.startswith(".lib ")]
+    assert sections == ["mos_ff", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff"]
+    assert ".temp -40.0" in lines and ".param vdd=1.65" in lines
+    supplies = [line for line in lines if line.startswith("VCC")]
+    assert len(supplies) == 2 * len(instances) and all(line.endswith(" 0 1.65") for line in supplies)
+    # Every input level lies below the 1.65 V rail by the spec's amounts.
+    levels = plan.pin_levels(data, "stv_mux2", 1.65)
+    for inst in instances:
+        for pin, (low, high) in levels.items():
+            if pin not in data["cells"]["stv_mux2"]["inputs"]:
+                continue
+            source = next(line for line in lines if line.startswith(f"V{pin}_{inst.name} "))
+            volts = [float(word) for word in source.split("pwl(")[1].rstrip(" )").split()[1::2]]
+            assert all(min(abs(volt - low), abs(volt - high)) < 1e-6 for volt in volts), source
 
 
 # Levels and drive

@@ -1,14 +1,24 @@
 """The datasheet writer: it reads signoff's values.csv, shows the least and greatest value per corner and
-supply, takes the kit cell's area from the kit's LEF, lists signoff/pending's Liberty rows, and fails on a
-missing or garbled input."""
+supply and the mean, sigma and judged figure of each mismatch row, takes the kit cell's area from the kit's LEF,
+lists signoff/pending's Liberty rows, and fails on a missing or garbled input. With the ff_cold Liberty at hand,
+ff_cold has its timing and single-ended delays beside ss_cold; without it, the sheet fails unless a pending row
+names the file."""
 import functools
+import json
 import pathlib
+import shutil
 
 import pytest
 
-from stelvo import datasheet, spec
+from stelvo import datasheet, liberty, spec
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+SPEC_ROWS = spec.ROOT / "signoff" / "stelvo.spec.toml"
+
+
+def mismatch_of_sheet(cell, corner, vdd):
+    """Every mismatch row of a cell at one corner and supply: mean 400, sigma 10."""
+    return {name: {(corner, vdd): datasheet.Mismatch(400.0, 10.0, 30)} for name in datasheet.MISMATCH_ROWS[cell]}
 
 
 def test_values_are_grouped_by_corner_and_supply():
@@ -91,13 +101,18 @@ def test_sheet_lists_the_pending_liberty_rows(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "corner_libs", lambda: {"tt": spec.ROOT / "lib" / "stelvo_tt_1p50V_27C.lib"})
     names = datasheet.CELL_ROWS["stv_latch"] + datasheet.SHARED_ROWS
     values = {name: {("tt", 1.5): [1.0, 2.0]} for name in names}
-    rows = {name: {"unit": "mV", "min": 0.5} for name in names}
-    runs = [("stelvo", "make signoff", values, {"stv_latch.area_um2": 495.33})]
+    rows = datasheet.read_rows([SPEC_ROWS]) | {name: {"unit": "mV", "min": 0.5} for name in names}
+    mismatch = mismatch_of_sheet("stv_latch", "tt", 1.5)
+    runs = [("stelvo", "make signoff", values, mismatch, {"stv_latch.area_um2": 495.33})]
     sheet = datasheet.datasheet("stv_latch", runs, rows, spec.load(), "c05e316")
     assert "## Not in this datasheet yet" in sheet
     assert "- stelvo_cold:liberty:run: not built: the ff_cold Liberty" in sheet.splitlines()
     assert "stv_tie" not in sheet
     assert "| latch_swing | mV | >= 0.5 | tt | 1 to 2 | stelvo |" in sheet.splitlines()
+    assert "## Under mismatch" in sheet.splitlines()
+    assert "| latch_swing_mismatch_least | mV | >= 360 | 30 | tt | 400 / 10 / 370 met | stelvo |" in sheet.splitlines()
+    assert "| latch_swing_mismatch_greatest | mV | <= 440 | 30 | tt | 400 / 10 / 430 met | stelvo |" \
+        in sheet.splitlines()
 
 
 def test_kit_delays_against_the_issue():
@@ -131,7 +146,7 @@ def test_a_missing_liberty_is_left_out_only_when_a_pending_row_names_it(tmp_path
 def test_a_garbled_report_fails_and_names_it(tmp_path, monkeypatch):
     folder = tmp_path / "build" / "signoff" / "stelvo"
     (folder / "spec").mkdir(parents=True)
-    (folder / "spec" / "values.csv").write_text((CASES / "values_good.csv").read_text())
+    (folder / "spec" / "values.csv").write_text((CASES / "values_mismatch.csv").read_text())
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     for text in ("{ cut", "[1, 2]"):
         (folder / "report.json").write_text(text)
@@ -195,6 +210,18 @@ def test_an_arc_name_without_an_edge_fails():
         datasheet.slowest_edges({"d_d_q_up": {"extracted": 1.0, "schematic": 1.0}}, "extracted")
 
 
+def test_load_run_keeps_the_mismatch_pairs_apart(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / "signoff" / "stelvo"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text((CASES / "values_mismatch.csv").read_text())
+    (folder / "report.json").write_text('{"figures": {"stv_latch.area_um2": 495.33}}')
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    values, mismatch, figures = datasheet.load_run("stelvo")
+    assert values == {"latch_swing": {("tt", 1.35): [386.9]}}
+    assert mismatch["latch_swing_mismatch_least"][("tt", 1.35)] == (410.0, 10.0, 30)
+    assert figures == {"stv_latch.area_um2": 495.33}
+
+
 def test_a_row_run_at_its_corners_own_supply(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nmux2_chain_stage_delay,tt,12.95,ps,layout\n"
@@ -204,3 +231,209 @@ def test_a_row_run_at_its_corners_own_supply(tmp_path):
     path.write_text("row,where,value,unit,netlist\nmux2_chain_stage_delay,nokit,12.95,ps,layout\n")
     with pytest.raises(datasheet.DatasheetError, match="corner 'nokit' is in no limits file"):
         datasheet.read_values(path)
+
+
+# The fast-cold corner beside the slow-cold one
+
+FF_COLD_LIB = "lib/stelvo_ff_1p65V_m40C.lib"
+
+
+def cold_tree(tmp_path, monkeypatch, pending_text, with_ff_cold):
+    """A tree whose lib/ holds the committed Liberty, and the ff_cold one written from tests/cases/char if asked."""
+    root = tmp_path / "tree"
+    (root / "lib").mkdir(parents=True)
+    for path in (spec.ROOT / "lib").glob("*.lib"):
+        shutil.copy(path, root / "lib")
+    (root / FF_COLD_LIB).unlink(missing_ok=True)
+    if with_ff_cold:
+        for cell in ("stv_latch", "stv_mux2"):
+            (tmp_path / "char" / cell).mkdir(parents=True)
+            shutil.copy(CASES / "char" / f"{cell}_ff_cold.json", tmp_path / "char" / cell / "ff_cold.json")
+        liberty.write("ff_cold", char_dir=tmp_path / "char", out=root / "lib",
+                      areas={"stv_latch": 495.33, "stv_mux2": 495.33})
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    monkeypatch.setattr(datasheet, "ROOT", root)
+    monkeypatch.setattr(datasheet, "pending_model_rows", functools.partial(datasheet.pending_model_rows, pending))
+    return root
+
+
+def cold_sheet():
+    names = datasheet.CELL_ROWS["stv_latch"] + datasheet.SHARED_ROWS
+    rows = datasheet.read_rows([SPEC_ROWS]) | {name: {"unit": "mV", "min": 0.5} for name in names}
+    cold = mismatch_of_sheet("stv_latch", "ss_cold", 1.35)
+    for name, spread in mismatch_of_sheet("stv_latch", "ff_cold", 1.65).items():
+        cold[name] |= spread
+    runs = [("stelvo", "make signoff", {name: {("tt", 1.5): [1.0]} for name in names},
+             mismatch_of_sheet("stv_latch", "tt", 1.5), {"stv_latch.area_um2": 495.33}),
+            ("stelvo_cold", "make cold", {name: {("ss_cold", 1.35): [2.0], ("ff_cold", 1.65): [3.0]} for name in names},
+             cold, {})]
+    differential = {corner: {"d_d_q_rise": {"extracted": 13.0, "schematic": 11.9},
+                             "d_d_q_fall": {"extracted": 12.8, "schematic": 11.7}} for corner in ("ss_cold", "ff_cold")}
+    return datasheet.datasheet("stv_latch", runs, rows, spec.load(), "c05e316", differential).splitlines()
+
+
+def ps_at(corner_file, pin, related, slew_index, load_index):
+    """Rise / fall in ps of an arc at a grid point, straight from the characterisation."""
+    arc = next(arc for arc in json.loads(corner_file.read_text())["arcs"]
+               if arc["pin"] == pin and arc["related"] == related)
+    return " / ".join(f"{arc[kind][slew_index][load_index] * 1e12:.1f}" for kind in ("cell_rise_s", "cell_fall_s"))
+
+
+def test_sheet_shows_ff_cold_beside_ss_cold_when_its_liberty_is_at_hand(tmp_path, monkeypatch):
+    cold_tree(tmp_path, monkeypatch, "brief:stv_tie   not built: type I constant 1 and 0\n", with_ff_cold=True)
+    lines = cold_sheet()
+    case = CASES / "char" / "stv_latch_ff_cold.json"
+    # 50 ps and 10 fF are the second points of both axes; 20 ps is the first slew.
+    assert f"| D to Q | ff_cold | {ps_at(case, 'Q', 'D', 1, 1)} | D to Q | no kit Liberty |" in lines
+    assert f"| CK to Q | ff_cold | {ps_at(case, 'Q', 'CK', 1, 1)} | GATE to Q | no kit Liberty |" in lines
+    for corner in ("ss_cold", "ff_cold"):
+        assert any(line.startswith(f"| setup_rising D to CK | {corner} | ") for line in lines), corner
+        assert any(line.startswith(f"| hold_rising D to CK | {corner} | ") for line in lines), corner
+    assert f"| D to Q | ff_cold | 13.0 / 12.8 | 11.9 / 11.7 | {ps_at(case, 'Q', 'D', 0, 1)} |" in lines
+    assert "| latch_swing | mV | >= 0.5 | ff_cold | - | - | 3 | stelvo_cold |" in lines
+    assert "| latch_swing | mV | >= 0.5 | ss_cold | 2 | - | - | stelvo_cold |" in lines
+    assert "| latch_current_mismatch_least | uA | >= 640 | 30 | ff_cold | - | - | 400 / 10 / 370 not met | " \
+        "stelvo_cold |" in lines
+    assert "| latch_current_mismatch_greatest | uA | <= 960 | 30 | tt | - | 400 / 10 / 430 met | - | stelvo |" in lines
+    assert "## Not in this datasheet yet" not in lines
+
+
+def test_sheet_leaves_out_ff_cold_timing_when_a_pending_row_names_its_liberty(tmp_path, monkeypatch):
+    cold_tree(tmp_path, monkeypatch, f"stelvo_cold:liberty:run  not built: the fast-cold Liberty {FF_COLD_LIB}\n",
+              with_ff_cold=False)
+    lines = cold_sheet()
+    assert not any(line.startswith("| D to Q | ff_cold | ") and "no kit Liberty" in line for line in lines)
+    assert any(line.startswith("| D to Q | ss_cold | ") and "no kit Liberty" in line for line in lines)
+    assert "| D to Q | ff_cold | 13.0 / 12.8 | 11.9 / 11.7 | no Liberty |" in lines
+    assert f"- stelvo_cold:liberty:run: not built: the fast-cold Liberty {FF_COLD_LIB}" in lines
+
+
+def test_a_missing_ff_cold_liberty_that_no_pending_row_names_fails(tmp_path, monkeypatch):
+    cold_tree(tmp_path, monkeypatch, "stelvo_cold:liberty:run  not built: lib/stelvo_nokit_1p65V_m40C.lib\n",
+              with_ff_cold=False)
+    with pytest.raises(datasheet.DatasheetError,
+                       match=f"corner ff_cold: no Liberty {FF_COLD_LIB}, and no pending row names it"):
+        cold_sheet()
+
+
+# The mismatch rows: signoff writes mean - 3 sigma, then mean + 3 sigma
+
+
+def test_mismatch_pairs_give_mean_and_sigma():
+    mismatch = datasheet.read_mismatch(CASES / "values_mismatch.csv")
+    assert mismatch["latch_swing_mismatch_least"] == {("tt", 1.35): (410.0, 10.0, 30), ("ss", 1.5): (386.0, 8.0, 30)}
+    assert mismatch["latch_swing_mismatch_greatest"] == {("tt", 1.35): (400.0, 10.0, 30)}
+    assert mismatch["latch_current_mismatch_least"] == {("tt", 1.35): (760.0, 20.0, 20)}
+    assert "latch_swing" not in mismatch
+    assert "latch_swing_mismatch_least" not in datasheet.read_values(CASES / "values_mismatch.csv")
+
+
+def test_a_mismatch_pair_in_the_wrong_order_fails():
+    with pytest.raises(datasheet.DatasheetError,
+                       match="values_mismatch_reversed.csv:2: row latch_swing_mismatch_least at tt vdd=1.35: "
+                             "mean - 3 sigma 440 is above mean \\+ 3 sigma 380 on line 3"):
+        datasheet.read_mismatch(CASES / "values_mismatch_reversed.csv")
+
+
+def test_a_lone_mismatch_line_fails():
+    with pytest.raises(datasheet.DatasheetError,
+                       match="row latch_swing_mismatch_least at tt vdd=1.35 has 1 3sigma lines \\(lines 2\\)"):
+        datasheet.read_mismatch(CASES / "values_mismatch_lone.csv")
+
+
+def test_a_garbled_sample_count_fails():
+    with pytest.raises(datasheet.DatasheetError,
+                       match="values_mismatch_samples.csv:2: garbled sample count 'thirty'"):
+        datasheet.read_values(CASES / "values_mismatch_samples.csv")
+
+
+@pytest.mark.parametrize("where, message", [
+    ("tt vdd=1.35, 3sigma of 0 samples", "garbled sample count '0'"),
+    ("tt vdd=1.35, median of 30 samples", "statistic 'median', only 3sigma is known"),
+    ("tt vdd=1.35; 3sigma of 30 samples", "garbled where"),
+    ("tt vdd=1.3.5, 3sigma of 30 samples", "garbled where"),
+])
+def test_a_garbled_statistic_where_fails(tmp_path, where, message):
+    path = tmp_path / "values.csv"
+    path.write_text(f'row,where,value,unit,netlist\nlatch_swing_mismatch_least,"{where}",380.0,mV,layout\n')
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_mismatch(path)
+
+
+def test_a_row_with_both_plain_and_mismatch_lines_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text((CASES / "values_mismatch.csv").read_text()
+                    + "latch_swing_mismatch_least,tt vdd=1.35,380.0,mV,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="row latch_swing_mismatch_least has both plain and 3sigma"):
+        datasheet.read_values(path)
+
+
+def spec_row(name):
+    return datasheet.read_rows([SPEC_ROWS])[name]
+
+
+@pytest.mark.parametrize("name, past, met", [
+    ("latch_swing_mismatch_least", -0.1, False),
+    ("latch_swing_mismatch_least", 0.0, True),
+    ("latch_swing_mismatch_least", 0.1, True),
+    ("mux2_current_mismatch_least", -0.1, False),
+    ("latch_swing_mismatch_greatest", 0.1, False),
+    ("latch_swing_mismatch_greatest", 0.0, True),
+    ("latch_swing_mismatch_greatest", -0.1, True),
+    ("mux2_current_mismatch_greatest", 0.1, False),
+])
+def test_the_judged_figure_against_the_limit(name, past, met):
+    row = spec_row(name)
+    least = "min" in row
+    limit = row["min"] if least else row["max"]
+    # sigma 10: the judged figure sits 30 below the mean for a least row and 30 above it for a greatest row
+    mean = limit + past + (30 if least else -30)
+    figure, verdict = datasheet.judged(name, row, datasheet.Mismatch(mean, 10.0, 30))
+    assert figure == pytest.approx(limit + past)
+    assert verdict is met
+
+
+def test_the_same_pair_is_judged_on_its_low_end_for_least_and_high_end_for_greatest():
+    spread = datasheet.Mismatch(410.0, 10.0, 30)
+    assert datasheet.judged("least", {"min": 360}, spread) == (380.0, True)
+    assert datasheet.judged("greatest", {"max": 440}, spread) == (440.0, True)
+    assert datasheet.judged("least", {"min": 381}, spread) == (380.0, False)
+    assert datasheet.judged("greatest", {"max": 439}, spread) == (440.0, False)
+
+
+@pytest.mark.parametrize("row", [{"min": 360, "max": 440}, {}])
+def test_a_mismatch_row_needs_exactly_one_limit(row):
+    with pytest.raises(datasheet.DatasheetError, match="needs exactly one of min and max"):
+        datasheet.judged("latch_swing_mismatch_least", row, datasheet.Mismatch(410.0, 10.0, 30))
+
+
+def test_mismatch_lines_show_each_supply_and_skip_shown_corners():
+    mismatch = datasheet.read_mismatch(CASES / "values_mismatch.csv")
+    least = spec_row("latch_swing_mismatch_least")
+    lines = datasheet.mismatch_lines("latch_swing_mismatch_least", least, mismatch, "stelvo", [1.35, 1.5])
+    assert lines == ["| latch_swing_mismatch_least | mV | >= 360 | 30 | ss | - | 386 / 8 / 362 met | stelvo |",
+                     "| latch_swing_mismatch_least | mV | >= 360 | 30 | tt | 410 / 10 / 380 met | - | stelvo |"]
+    greatest = spec_row("latch_swing_mismatch_greatest")
+    assert datasheet.mismatch_lines("latch_swing_mismatch_greatest", greatest, mismatch, "stelvo", [1.35]) == \
+        ["| latch_swing_mismatch_greatest | mV | <= 440 | 30 | tt | 400 / 10 / 430 met | stelvo |"]
+    current = spec_row("latch_current_mismatch_least")
+    assert datasheet.mismatch_lines("latch_current_mismatch_least", current, mismatch, "stelvo", [1.35]) == \
+        ["| latch_current_mismatch_least | uA | >= 640 | 20 | tt | 760 / 20 / 700 met | stelvo |"]
+    assert len(datasheet.mismatch_lines("latch_swing_mismatch_least", least, mismatch, "cold", [1.5], {"tt"})) == 1
+
+
+def test_a_mismatch_row_not_met_is_shown_as_such():
+    least = spec_row("latch_swing_mismatch_least")
+    mismatch = {"latch_swing_mismatch_least": {("ss", 1.35): datasheet.Mismatch(389.9, 10.0, 30)}}
+    assert datasheet.mismatch_lines("latch_swing_mismatch_least", least, mismatch, "stelvo", [1.35]) == \
+        ["| latch_swing_mismatch_least | mV | >= 360 | 30 | ss | 389.9 / 10 / 359.9 not met | stelvo |"]
+
+
+def test_a_mismatch_row_missing_from_a_run_or_not_3sigma_fails():
+    mismatch = datasheet.read_mismatch(CASES / "values_mismatch.csv")
+    with pytest.raises(datasheet.DatasheetError, match="row mux2_swing_mismatch_least has no 3sigma pairs in the run"):
+        datasheet.mismatch_lines("mux2_swing_mismatch_least", spec_row("mux2_swing_mismatch_least"), mismatch,
+                                 "stelvo", [1.35])
+    with pytest.raises(datasheet.DatasheetError, match="row latch_swing is not a 3sigma row"):
+        datasheet.mismatch_lines("latch_swing", spec_row("latch_swing"), mismatch, "stelvo", [1.35])

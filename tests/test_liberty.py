@@ -3,6 +3,8 @@
 - From the characterisations in tests/cases/char (copies of a tt run), the Liberty has the pins, directions,
   complementary pins, functions, the latch group, VBIAS as an input with no timing, the pg_pins and the area;
   OpenSTA reads it with no warning and Yosys reads it.
+- From the ff_cold characterisations in tests/cases/char, the fast-cold Liberty has the name, supply,
+  temperature and VCC map of the locked ff_cold corner, and OpenSTA and Yosys read it.
 - A missing or garbled characterisation, a missing key, two cells of different grids, a missing area and a
   garbled signoff report each fail with a message. The area is the newest report's, or the LEF's SIZE on a tree
   with no report.
@@ -46,6 +48,14 @@ def char_dir(tmp_path):
 @pytest.fixture
 def written(char_dir, tmp_path):
     return liberty.write("tt", char_dir=char_dir, out=tmp_path / "lib", areas=AREAS)
+
+
+@pytest.fixture
+def written_ff_cold(tmp_path):
+    for cell in ("stv_latch", "stv_mux2"):
+        (tmp_path / "char" / cell).mkdir(parents=True)
+        shutil.copy(CASES / f"{cell}_ff_cold.json", tmp_path / "char" / cell / "ff_cold.json")
+    return liberty.write("ff_cold", char_dir=tmp_path / "char", out=tmp_path / "lib", areas=AREAS)
 
 
 def cell_group(path, name):
@@ -95,7 +105,21 @@ def test_latch_constraints_and_arcs(written):
     assert arcs == [("CK", "falling_edge"), ("D", "combinational")]
 
 
-def test_opensta_and_yosys_read_it(written, tmp_path):
+def test_ff_cold_liberty_has_the_locked_corners_name_and_conditions(written_ff_cold):
+    corner = corners.get("ff_cold")
+    assert written_ff_cold.name == pathlib.Path(corner.lib[0]).name
+    library = libparse.parse(written_ff_cold.read_text())
+    assert float(library.attributes["nom_voltage"]) == corner.vdd == 1.65
+    assert float(library.attributes["nom_temperature"]) == corner.temp == -40
+    conditions, = library.all("operating_conditions")
+    assert conditions.args == ["ff_cold_1p65V_m40C"]
+    assert float(conditions.attributes["voltage"]) == 1.65 and float(conditions.attributes["temperature"]) == -40
+    assert library.complex["voltage_map"] == [["VCC", "1.65"], ["VEE", "0"]]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+def test_opensta_and_yosys_read_it(corner, request, tmp_path):
+    written = request.getfixturevalue("written" if corner == "tt" else "written_ff_cold")
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {written}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
     done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)

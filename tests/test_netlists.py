@@ -231,19 +231,29 @@ def test_command_line_writes_both_forms(tmp_path):
 
 # stv_bias: each instance and the spec key of its size ([devices.bias]).
 BIAS_SIZES = {
-    "MP1": "pmos_src", "MP2": "pmos_src", "MP3": "pmos_out", "MOA": "ota_in", "MOB": "ota_in",
-    "MOL1": "ota_load", "MOL2": "ota_load", "MOT": "ota_tail", "MREF": "replica",
-    "MSU1": "startup_pull_up", "MSU2": "startup_sense", "MSU3": "startup_kick",
-    "RA": "r_a", "RB": "r_b", "R2": "r_2", "TAPN": "ntap",
+    "MP1": "pmos_src", "MP2": "pmos_src", "MP3": "pmos_diode_feed", "MP4": "pmos_replica_feed",
+    "MOA": "ota_in", "MOB": "ota_in", "MOL1": "ota_load", "MOL2": "ota_load", "MOT": "ota_tail",
+    "MD": "diode", "MREF": "replica", "MLS": "level_sink",
+    "MRA": "loop_in", "MRB": "loop_in", "MRT": "loop_tail", "MRL": "loop_load", "MRO": "loop_out",
+    "MRC": "loop_cap", "MSU1": "startup_pull_up", "MSU2": "startup_sense", "MSU3": "startup_kick",
+    "RA": "r_a", "RB": "r_b", "R2": "r_2", "RL1": "r_level_high", "RL2": "r_level_low", "TAPN": "ntap",
 }
+
+
+def bias_npn_names(sizes):
+    """The npn13G2 instances of stv_bias with the Nx each must have: QA1.., QB1.. and the replica's QR."""
+    names = {f"QA{i}": sizes["npn_a_nx"] for i in range(1, sizes["npn_a_count"] + 1)}
+    names |= {f"QB{i}": sizes["npn_b_nx"] for i in range(1, sizes["npn_b_count"] + 1)}
+    return names | {"QR": sizes["npn_replica_nx"]}
 
 
 def test_bias_sizes_follow_the_spec(built):
     devices = netlists.instances(built("stv_bias")["sim"])
     sizes = DATA["devices"]["bias"]
-    assert set(devices) == set(BIAS_SIZES) | {"QA", "QB"}
-    assert int(devices["QA"][2]["Nx"]) == sizes["npn_a_nx"]
-    assert int(devices["QB"][2]["Nx"]) == sizes["npn_b_nx"]
+    npns = bias_npn_names(sizes)
+    assert set(devices) == set(BIAS_SIZES) | set(npns)
+    for name, nx in npns.items():
+        assert int(devices[name][2]["Nx"]) == nx, name
     for name, key in BIAS_SIZES.items():
         params, size = devices[name][2], sizes[key]
         assert (si(params["w"]), si(params["l"])) == pytest.approx((size["w_um"] * 1e-6, size["l_um"] * 1e-6)), name
@@ -252,11 +262,14 @@ def test_bias_sizes_follow_the_spec(built):
 
 
 def test_bias_lvs_form_as_the_kit_deck_reads_it(built):
-    """The kit's deck extracts QB as one npn13G2 with Nx = 8 and m = 1 (the kit symbol's LVS line would write
-    m = 8), and the ntap1 as a device between VCC and the NWell that holds every PMOS bulk."""
+    """The kit's deck extracts each QB as one npn13G2 with its Nx and m = 1 (the kit symbol's LVS line would
+    write m = Nx), and the ntap1 as a device between VCC and the NWell that holds every PMOS bulk."""
     lines = [line.split() for line in netlists.logical_lines(built("stv_bias")["lvs"])]
-    qb = next(words for words in lines if words[0] == "QQB")
-    assert f"Nx={DATA['devices']['bias']['npn_b_nx']}" in qb and "m=1" in qb
+    sizes = DATA["devices"]["bias"]
+    qbs = [words for words in lines if words[0].startswith("QQB")]
+    assert len(qbs) == sizes["npn_b_count"]
+    for qb in qbs:
+        assert f"Nx={sizes['npn_b_nx']}" in qb and "m=1" in qb
     taps = [words for words in lines if "ntap1" in words]
     assert [words[1:3] for words in taps] == [["VCC", "well"]]
     bulks = {words[4] for words in lines if len(words) > 5 and words[5] == "sg13_lv_pmos"}

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from stelvo import ngspice
+from stelvo import benchrun, ngspice
 
 TT = 'name = "tt"\nprocess = "tt"\nvdd = 1.5\ntemp = 27\n'
 
@@ -189,3 +189,22 @@ def test_model_sections_of_each_corner(tmp_path, monkeypatch, name, sections):
     assert [line.split()[-1] for line in lines] == sections
     assert [line.split("/")[-1].split()[0] for line in lines] == [
         "cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib"]
+
+
+def test_mismatch_sections_of_a_sample(tmp_path, monkeypatch):
+    """A mismatch sample takes the kit's *_mismatch twin of every section that has one, as signoff's samples do
+    (the diodes have none)."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = ngspice.model_lines(ngspice.get("ss"), mismatch=True)
+    assert [line.split()[-1] for line in lines] == [
+        "mos_ss_mismatch", "mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs_mismatch", "dio_ss"]
+
+
+def test_a_seeded_deck_is_one_mismatch_sample(tmp_path):
+    deck = tmp_path / "echo.sp"
+    deck.write_text("echo\n.control\necho vdd = 1\n.endc\n.end\n")
+    plain = benchrun.deck_text(deck, [], "tt", 1.5)
+    seeded = benchrun.deck_text(deck, [], "tt", 1.5, seed=7).splitlines()
+    assert "_mismatch" not in plain and ".option seed" not in plain
+    assert seeded.count(".option seed=7") == 1
+    assert sum(line.endswith("_mismatch") for line in seeded) == len(ngspice.MISMATCH_PARTS)

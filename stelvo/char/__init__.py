@@ -1,6 +1,6 @@
 """Stelvo's characteriser: ngspice 45 decks on the extracted netlists, with stv_bias in the fixture.
 
-corners       the corners of signoff/stelvo.limits.toml, as model lines
+corners       the corners of the locked limits files, as model lines
 waves         wrdata files, crossings, slews and charges
 plan          what each cell's decks drive and measure: arcs, side states, instances, grid
 decks         the jinja2 templates of templates/, filled

@@ -124,6 +124,15 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: nproc)")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
+
+    # Check every corner before the first run: a misspelt one would otherwise fail only after the others finish.
+    try:
+        for corner in args.corners:
+            corners.get(corner)
+    except CharError as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+
     data = spec.load()
     pool = runner.Pool(pathlib.Path(args.out) / "work", args.workers)
     started = time.monotonic()

@@ -1,0 +1,87 @@
+"""Least and greatest swing_mv and current_ua over the states of a levels bench, read from its run.log.
+
+    python3 -m stelvo.levels_extremes STATES                  as the bench's post in signoff ($SIGNOFF_DIR)
+    python3 -m stelvo.levels_extremes STATES --log RUN.LOG    by hand
+
+A mismatch statistic takes one value a sample, so the bench's per-state figures are reduced here to
+swing_least_mv, swing_greatest_mv, current_least_ua and current_greatest_ua, printed as `name = value`.
+"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+FIGURES = {"swing_mv": ("swing_least_mv", "swing_greatest_mv"),
+           "current_ua": ("current_least_ua", "current_greatest_ua")}
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class ExtremesError(Exception):
+    pass
+
+
+def state_values(text, name, states):
+    """The values printed under name, one a state, in printed order."""
+    line_pattern = re.compile(rf"^\s*{name}\s*=(.*)$")
+    values = []
+    for line in text.splitlines():
+        match = line_pattern.match(line)
+        if not match:
+            continue
+        value = match.group(1).strip()
+        if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+            raise ExtremesError(f"{name} of state {len(values) + 1} is not a number: {value!r}")
+        values.append(float(value))
+    if len(values) < states:
+        raise ExtremesError(f"{len(values)} values of {name} for {states} states: a state printed none")
+    if len(values) > states:
+        raise ExtremesError(f"{len(values)} values of {name} for {states} states")
+    return values
+
+
+def extremes(text, states):
+    """{figure: value} of the four figures."""
+    found = {}
+    for name, (least, greatest) in FIGURES.items():
+        values = state_values(text, name, states)
+        found[least] = min(values)
+        found[greatest] = max(values)
+    return found
+
+
+def read_log(path):
+    try:
+        return pathlib.Path(path).read_bytes().decode(errors="replace")
+    except FileNotFoundError:
+        raise ExtremesError(f"no run log {path}") from None
+    except OSError as error:
+        raise ExtremesError(f"cannot read the run log {path}: {error.strerror}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m stelvo.levels_extremes", description=__doc__.splitlines()[0])
+    parser.add_argument("states", type=int, help="the number of states that the bench prints")
+    parser.add_argument("--log", help="the run's log (default: $SIGNOFF_DIR/run.log)")
+    args = parser.parse_args(argv)
+    try:
+        if args.states < 1:
+            raise ExtremesError(f"a bench has at least one state, not {args.states}")
+        log = args.log
+        if log is None:
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise ExtremesError("SIGNOFF_DIR is not set; give the run log with --log")
+            log = pathlib.Path(folder) / "run.log"
+        found = extremes(read_log(log), args.states)
+    except ExtremesError as error:
+        print(f"levels_extremes: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.10e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

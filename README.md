@@ -50,7 +50,7 @@ Other targets:
 | `make layout`, `make build/gds/CELL.gds` | the GDS of every cell, or of one |
 | `make lef`, `make lef-commit` | build/lef; the second copies it over lef/ |
 | `make extract` | build/extracted/CELL.spice (`signoff extract`) |
-| `make char`, `make char-cold` | Liberty and Verilog from the extracted netlists at tt and ss, and at ss_cold |
+| `make char`, `make char-cold` | Liberty and Verilog from the extracted netlists at tt and ss; the Liberty alone at ss_cold and ff_cold |
 | `make char-commit` | copies build/lib and build/verilog over lib/ and verilog/ |
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell against build/netlist/CELL.lvs.spice; a cell with a row lvs-klayout:CELL in signoff/pending is printed as open |
 | `make port-directions` | each port's direction in the xschem symbol and schematic against the LEF |
@@ -80,7 +80,7 @@ empty HOME.
 - xschem/: schematics and symbols, the source of truth for every netlist.
 - signoff/: the locked specification and limits, the project's configurations and the pending list.
 - lef/: committed LEF abstracts, written by stelvo/lef.py (`make lef-commit`).
-- lib/, verilog/: committed Liberty (tt, ss, ss_cold) and Verilog with specify delays, written by
+- lib/, verilog/: committed Liberty (tt, ss, ss_cold, ff_cold) and Verilog with specify delays, written by
   stelvo/liberty.py and stelvo/verilog.py from stelvo/char's results (`make char-commit`).
 - tests/: pytest; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults (patches
   that signoff's faults check and the tests apply to a copy).
