@@ -25,8 +25,8 @@ the parts that the issue "Use case 1, proof" added are at the end.
 | id | finding | fix | test or run | result |
 |---|---|---|---|---|
 | R1 | extracted and schematic delays differ by 25 to 43 % | locked rows latch_delay_agreement and mux2_delay_agreement (20 %); core layout reworked | the command benches latch_agreement and mux2_agreement (stelvo/agreement.py); tests/test_agreement.py holds the differential delay to a hand calculation and one run to a run at half the time step | the rework took the worst arc from 43.0 % to 21.8 % (stv_latch, CK to Q, tt) and from 40.9 % to 22.2 % (stv_mux2, S to Y, ss), 22.3 % at ss_cold and ff_cold; the data arcs agree within 14 %. The output-to-output capacitance fell from 2.81 to 0.88 fF (stv_latch) and from 1.82 to 0.52 fF (stv_mux2). Not met: pending stelvo*:spec:*_delay_agreement names the cause. Figures from .ci/run on a fresh clone of 7b3993c (433 tests passed, SIGNOFF OPEN with every failing item in signoff/pending) and `make cold` on the same commit |
-| R2 | the swing leaves its band under mismatch at both supply ends | locked mismatch rows; stv_bias mended | the eight *_mismatch_* rows, 30 samples at tt | not built: the levels benches print no least or greatest figure yet (pending: stelvo*:spec:latch_*_mismatch_*, stelvo*:spec:mux2_*_mismatch_*) |
-| R3 | no corner reaches the fast extreme | ff_cold corner in `make cold` with its Liberty | `make cold` | the corner is in the locked cold limits. The levels benches now find their operating point there (gmin 1e-14 S, no nodeset) and the rows pass, the current at 959.2 uA against 960 (`make cold` in the issue "Use case 1, agreement"); its Liberty is not built (pending: stelvo_cold:liberty:run and the rows beside it) |
+| R2 | the swing leaves its band under mismatch at both supply ends | locked mismatch rows; stv_bias mended: a replica loop holds the replica tail at a settled tail node's drain voltage, and the npn arrays are separate instances (docs/stv_bias.md) | the eight *_mismatch_* rows, 30 samples at tt, from the levels benches (settled from power-up, least and greatest by stelvo/levels_extremes.py); tests/test_levels_extremes.py; tests/test_bias_mismatch.py holds the sigma of VBIAS over seeds 1 to 30 to a hand estimate from the kit's mismatch parameters | all eight rows met at 1.35, 1.50 and 1.65 V. Least swing, mean - 3 sigma: 377.5 to 378.6 mV (stv_latch) and 377.7 to 379.0 mV (stv_mux2), from 356.1 to 382.4 and 353.8 to 382.4 mV before; greatest swing, mean + 3 sigma: 431.9 to 433.1 and 430.5 to 432.4 mV, from 419.4 to 453.0 and 416.8 to 450.9 mV before. Sigma of the least swing 6.5 to 6.7 mV (stv_latch), from 8.3 to 9.5 mV. The nominal swing at tt moves by 2.5 mV over 1.35 to 1.65 V, from 31 mV. Figures from .ci/run on a fresh clone of f5b1d4f (`make signoff`); the "before" figures from signoff sim of the same benches on 1c1c792's design |
+| R3 | no corner reaches the fast extreme | ff_cold corner in `make cold` with its Liberty | `make cold` (char-cold writes lib/stelvo_ff_1p65V_m40C.lib, a [[rebuilt]] entry holds it) | the ff_cold Liberty passes signoff's liberty, logic and arcs checks (leakage apart, a tool row in signoff/pending). At ff_cold the cells draw 908.2 to 929.9 uA (from 893.1 to 959.2 uA against 960) and swing 401.7 to 405.8 mV (from 390.0 to 424.9 mV). Figures from `make cold` on f5b1d4f |
 | R4 | rows that share a rail fail NBL.b | half of each spacing rule from the top and bottom edges; stv_stack under signoff | the array cell stv_stack | not built (pending: brief:abutment-arrays) |
 | R5 | the plan's own abutment sweep repeats signoff | arrays listed as cells | the array cells stv_abut and stv_stack | the own sweep is dropped from the plan and the pending list; the arrays are not built (pending: brief:abutment-arrays) |
 | R6 | arrays would fail the checks that every listed cell gets | each array with a LEF, verilog = "", fixture = "" and a DC bench | the arrays under `signoff run` | not built (pending: brief:abutment-arrays) |
@@ -65,3 +65,11 @@ signoff/pending).
 | template numbers with no case just past them | tests/test_template.py | incomplete rail via stacks, a broken ptap1 strip, a rail pad over a pin track and a LEF checked against another cell's GDS are now refused |
 | worst-of picks in both orders (hold glitch, least swing, newest report) | tests/test_char.py, tests/test_liberty.py | none needed |
 | garbled limits files, trouble lines, ngspice failures | tests/test_ngspice.py, tests/test_benches.py, tests/test_function.py | the corner reader checks each key and type, refuses a corner named twice in one file, and knows "Simulation interrupted"; the function check fails on a missing netlist before ngspice runs; unreadable Liberty values (nan, inf, cut files) fail |
+
+## Use case 1, swing over supply and mismatch
+
+| part | test or run | result |
+|---|---|---|
+| stv_bias with the replica loop and npn arrays (docs/stv_bias.md) | signoff's drc, lvs, pex and lef; `make lvs-klayout`; the rows bias_tail, bias_startup_vbias and bias_startup_tail | all pass in .ci/run on a fresh clone of f5b1d4f and in `make cold` on f5b1d4f. The cell is 116.64 x 26.46 um (3086.3 um2, from 1066.9 um2) and draws 481 uA at tt, 1.50 V (from 206 uA) |
+| the levels benches settle from power-up | the rows latch_swing, latch_current, latch_tail_node and the mux2 rows at every corner; 30 mismatch samples a supply | every sample reaches its states. The old DC decks found no operating point in up to 18 of 30 samples at ff_cold and settled on a second, low-current state of the first stv_bias in one sample at ss_cold and ff_cold (signoff sim on 1c1c792's design) |
+| leakage in signoff's arcs check | stelvo*:arcs:*/*/leakage/cell in signoff/pending (tool) | signoff sums the fixture's stv_bias into each cell's leakage (1.947 mW against 1.230 mW at tt); the cell's own current stands in through the current rows and tests/test_liberty.py |

@@ -4,8 +4,8 @@ VBIAS for every tail. Schematic xschem/stv_bias.sch, symbol xschem/stv_bias.sym,
 (VCC, VEE inout; VBIAS out). Sizes in spec/electrical.toml, [devices.bias]; the cell in [cells.stv_bias].
 The sections up to "Decks" are schematic level (build/netlist/stv_bias.spice), ngspice 45, one thread; the
 section "Extracted" is from the drawn layout (stelvo/cells/stv_bias.py) as `signoff extract` writes it. Every
-figure names the deck that made it; "this design" is the schematic of the commit that brought the replica
-loop (issue "Use case 1, swing over supply and mismatch"), "the first design" the one before it.
+figure names the deck that made it; "this design" is the schematic and layout of commit f5b1d4f, which brought
+the replica loop, and "the first design" is that of 1c1c792.
 
 ## The circuit in words
 
