@@ -1,9 +1,9 @@
 SHELL := /bin/bash
 # Stelvo: `make` builds the library views; `make check` runs the tests and the sign-off.
 PYTHON ?= python3
-CELLS := stv_latch stv_mux2 stv_bias
+CELLS := stv_latch stv_mux2 stv_buf_t1 stv_bias
 # The cells with logic, which have Liberty and Verilog (stv_bias has a bench instead).
-LOGIC_CELLS := stv_latch stv_mux2
+LOGIC_CELLS := stv_latch stv_mux2 stv_buf_t1
 CHAR_WORKERS ?= $(shell nproc)
 SIGNOFF_LOG := build/signoff/stelvo.out
 
@@ -92,4 +92,4 @@ clean:
 
 # Needs both runs in build/signoff: `make signoff` and `make cold`.
 datasheets:
-	$(PYTHON) -m stelvo.datasheet --run stelvo="make signoff" --run stelvo_cold="make cold" stv_latch stv_mux2
+	$(PYTHON) -m stelvo.datasheet --run stelvo="make signoff" --run stelvo_cold="make cold" $(LOGIC_CELLS)

@@ -6,7 +6,7 @@ beside each Stelvo cell. It writes, per row, the least and greatest value at eac
 sigma and judged figure of each mismatch row, and names the command and commit of each run. A missing file, row
 or column fails with a message.
 
-    python3 -m stelvo.datasheet --run stelvo="make signoff" --run stelvo_cold="make cold" stv_latch stv_mux2
+    python3 -m stelvo.datasheet --run stelvo="make signoff" --run stelvo_cold="make cold" stv_latch stv_mux2 stv_buf_t1
 """
 import argparse
 import collections
@@ -26,6 +26,7 @@ ROOT = spec.ROOT
 CELL_ROWS = {
     "stv_latch": ["latch_swing", "latch_current", "latch_tail_node", "latch_delay_agreement"],
     "stv_mux2": ["mux2_swing", "mux2_current", "mux2_tail_node", "mux2_delay_agreement", "mux2_chain_stage_delay"],
+    "stv_buf_t1": ["buf_t1_swing", "buf_t1_current", "buf_t1_tail_node", "buf_t1_delay_agreement"],
 }
 SHARED_ROWS = ["bias_tail", "bias_startup_vbias", "bias_startup_tail", "vee_sensitivity"]
 MISMATCH_ROWS = {
@@ -33,18 +34,21 @@ MISMATCH_ROWS = {
                   "latch_current_mismatch_least", "latch_current_mismatch_greatest"],
     "stv_mux2": ["mux2_swing_mismatch_least", "mux2_swing_mismatch_greatest",
                  "mux2_current_mismatch_least", "mux2_current_mismatch_greatest"],
+    "stv_buf_t1": [],
 }
-KIT_BESIDE = {"stv_latch": "sg13g2_dlhq_1", "stv_mux2": "sg13g2_mux2_1"}
+KIT_BESIDE = {"stv_latch": "sg13g2_dlhq_1", "stv_mux2": "sg13g2_mux2_1", "stv_buf_t1": "sg13g2_buf_1"}
 # Delay arcs (our pin, our related pin, the kit cell's pin, its related pin) and constraints (our pin, related,
 # timing type, then the kit's) shown beside the kit cell.
 ARCS = {
     "stv_latch": [("Q", "D", "Q", "D"), ("Q", "CK", "Q", "GATE")],
     "stv_mux2": [("Y", "A", "X", "A0"), ("Y", "B", "X", "A1"), ("Y", "S", "X", "S")],
+    "stv_buf_t1": [("Y", "A", "X", "A")],
 }
 CONSTRAINTS = {
     "stv_latch": [("D", "CK", "setup_rising", "D", "GATE", "setup_falling"),
                   ("D", "CK", "hold_rising", "D", "GATE", "hold_falling")],
     "stv_mux2": [],
+    "stv_buf_t1": [],
 }
 # The kit's Liberty at the supply of each of our corners (1.50 V typical, 1.35 V slow). The kit has none at
 # -40 C, so ss_cold (1.35 V) and ff_cold (1.65 V) stand alone.
@@ -56,7 +60,7 @@ LOAD_PF = 0.01
 WHERE = re.compile(r"^(?P<corner>[^\s=,]+)(?: vdd=(?P<vdd>[0-9.]+))?"
                    r"(?:, (?P<statistic>\S+) of (?P<samples>\S+) samples)?$")
 # The agreement bench of each cell (stelvo/agreement.py) and its condition, a grid point of our Liberty.
-AGREEMENT_BENCH = {"stv_latch": "latch_agreement", "stv_mux2": "mux2_agreement"}
+AGREEMENT_BENCH = {"stv_latch": "latch_agreement", "stv_mux2": "mux2_agreement", "stv_buf_t1": "buf_t1_agreement"}
 DIFFERENTIAL_SLEW_NS = 0.02
 DIFFERENTIAL_LOAD_PF = 0.01
 DELAY_LINE = re.compile(r"^(?P<name>\w+)_(?P<side>extracted|schematic)_ps = (?P<value>\S+)$")
@@ -290,6 +294,8 @@ def datasheet(cell, runs, rows, data, commit, differential=None):
 
 
 def mismatch_section(cell, runs, rows):
+    if not MISMATCH_ROWS[cell]:
+        return ["", "## Under mismatch", "", "The specification holds no mismatch rows for this cell.", ""]
     vdds = sorted({vdd for _l, _c, _v, mismatch, _f in runs for row in mismatch.values() for _corner, vdd in row})
     lines = ["", "## Under mismatch", "",
              "Each sample is one draw of device mismatch, in which the levels bench takes the least and the "

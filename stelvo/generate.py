@@ -12,7 +12,7 @@ import klayout.db as db
 from stelvo import template as slice_template
 from stelvo.layout import draw
 
-CELLS = ("stv_bias", "stv_latch", "stv_mux2")
+CELLS = ("stv_bias", "stv_latch", "stv_mux2", "stv_buf_t1")
 DBU = 0.001
 
 

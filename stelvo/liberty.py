@@ -20,12 +20,13 @@ ROOT = spec.ROOT
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                          trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-DEFAULT_CELLS = ("stv_latch", "stv_mux2")
+DEFAULT_CELLS = ("stv_latch", "stv_mux2", "stv_buf_t1")
 
 # The logic of each cell, in Liberty's words (architecture, section 3).
 FUNCTIONS = {
     "stv_latch": {"latch": {"enable": "!CK", "data_in": "D"}, "outputs": {"Q": "IQ", "Q_N": "IQN"}},
     "stv_mux2": {"latch": None, "outputs": {"Y": "(A & !S) | (B & S)", "Y_N": "!((A & !S) | (B & S))"}},
+    "stv_buf_t1": {"latch": None, "outputs": {"Y": "A", "Y_N": "!A"}},
 }
 
 
@@ -152,7 +153,24 @@ def cell_view(char, area, area_source):
              for key, path in char["netlists"].items() if key != "bias_source"}
     return {"name": name, "area": f"{area:.6g}", "area_source": area_source, "netlist": shown["cell"], "bias_netlist": shown["bias"],
             "bias_source": char["netlists"]["bias_source"], "leakage": f"{char['leakage']['mean_w'] * 1e6:.6g}",
-            "latch": function["latch"], "inputs": inputs, "outputs": outputs}
+            "latch": function["latch"], "inputs": inputs, "outputs": outputs, "pin_types": pin_types(cell)}
+
+
+def pin_types(cell):
+    """The cell's signal pins by level type, in port order: "type I Y, Y_N; type II A, A_N"."""
+    found = []
+    for kind, name in (("type1", "type I"), ("type2", "type II")):
+        pins = [port for port in cell["ports"] if cell["pin_types"][port] == kind]
+        if pins:
+            found.append(f"{name} {', '.join(pins)}")
+    return "; ".join(found)
+
+
+def swings(levels):
+    """{"type1": "VCC to VCC - 0.4 V", ...} from the spec's levels."""
+    below = lambda volts: f"VCC - {volts:g} V" if volts else "VCC"
+    return {kind: f"{below(levels[kind]['high_below_vcc_v'])} to {below(levels[kind]['low_below_vcc_v'])}"
+            for kind in ("type1", "type2")}
 
 
 def render(chars, areas, sources):
@@ -166,7 +184,7 @@ def render(chars, areas, sources):
     slews = [ns(slew) for slew in first["slews_s"]]
     text = ENV.get_template("stelvo.lib.j2").render(
         name=name, corner=corner, conditions=f"{corner['name']}_{corner['vdd']:g}V_{corner['temp']:g}C".replace(".", "p").replace("-", "m"),
-        thresholds=first["thresholds_pct"], sources=sources, levels=spec.load()["levels"], slews=slews, loads=[pf(load) for load in first["loads_f"]],
+        thresholds=first["thresholds_pct"], sources=sources, swings=swings(spec.load()["levels"]), slews=slews, loads=[pf(load) for load in first["loads_f"]],
         max_transition=ns(3 * first["slews_s"][-1]),
         cells=[cell_view(char, *areas[char["cell"]]) for char in chars])
     header = text.split("library (", 1)[0]

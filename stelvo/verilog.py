@@ -19,12 +19,14 @@ TEMPLATES = pathlib.Path(__file__).parent / "templates"
 ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                          trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 DEFAULT_LIB = ROOT / "build" / "lib" / "stelvo_tt_1p50V_27C.lib"
+DEFAULT_CELLS = ("stv_latch", "stv_mux2", "stv_buf_t1")
 SPECIFY_SLEW_NS = 0.05
 SPECIFY_LOAD_PF = 0.01
 
 BEHAVIOUR = {
     "stv_latch": ["always @(d or ck)", "  if (ck === 1'b0) state = d;", "  else if (ck !== 1'b1) state = 1'bx;"],
     "stv_mux2": ["always @(a or b or s)", "  state = (s === 1'b0) ? a : (s === 1'b1) ? b : (a === b ? a : 1'bx);"],
+    "stv_buf_t1": ["always @(a)", "  state = a;"],
 }
 
 
@@ -118,7 +120,7 @@ def write(cells, lib_path=DEFAULT_LIB, out=ROOT / "build" / "verilog"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m stelvo.verilog", description=__doc__.splitlines()[0])
-    parser.add_argument("cells", nargs="*", default=["stv_latch", "stv_mux2"])
+    parser.add_argument("cells", nargs="*", default=list(DEFAULT_CELLS))
     parser.add_argument("--lib", default=str(DEFAULT_LIB))
     parser.add_argument("--out", default=str(ROOT / "build" / "verilog"))
     args = parser.parse_args(argv)

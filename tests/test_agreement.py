@@ -1,5 +1,6 @@
 """The agreement bench (stelvo/agreement.py): the differential delay against a hand calculation, the pick of
-the worst arc, inputs that must fail, and one figure against a run with half the time step."""
+the worst arc, inputs that must fail, the clock buffer's deck and arcs, and the figures against a run with half
+the time step."""
 import concurrent.futures
 import math
 import os
@@ -168,17 +169,81 @@ def test_an_ngspice_error_line_fails(tmp_path, monkeypatch, netlist_dir):
         agreement.run("stv_latch", setting, netlist_dir / "stv_latch.spice", netlist_dir / "stv_bias.spice")
 
 
-# --- one figure against half the time step -------------------------------------------------------------------
+# --- the clock buffer ----------------------------------------------------------------------------------------
 
-def test_latch_delays_against_half_the_time_step(tmp_path):
+def buffer_deck():
+    netlists = ["/x/stv_buf_t1.spice", "/x/stv_buf_t1_schematic.spice", "/x/stv_bias.spice"]
+    return agreement.deck_text("stv_buf_t1", spec.load(), [".temp 27"], netlists, 1.5, "agreement.txt").splitlines()
+
+
+def test_buffer_deck_drives_both_copies_from_one_complementary_pair():
+    lines = buffer_deck()
+    cells = sorted(line.split() for line in lines if line.startswith("X_"))
+    assert cells == [["X_a_extracted", "a_a", "a_n_a", "y_a_extracted", "y_n_a_extracted", "vcc_a_extracted", "vee",
+                      "vbias_a", "stv_buf_t1"],
+                     ["X_a_schematic", "a_a", "a_n_a", "y_a_schematic", "y_n_a_schematic", "vcc_a_schematic", "vee",
+                      "vbias_a", "stv_buf_t1_schematic"]]
+    loads = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("CL_")}
+    assert loads == {f"{pin}_a_{side}": agreement.LOAD_F for pin in ("y", "y_n") for side in agreement.SIDES}
+    assert agreement.LOAD_F == 10e-15 and agreement.SLEW_S == 20e-12
+    sources = {}
+    for line in lines:
+        if line.startswith(("VA_a ", "VA_N_a ")):
+            words = line.split("pwl(")[1].rstrip(" )").split()
+            sources[line.split()[0]] = [(float(t), float(v)) for t, v in zip(words[::2], words[1::2])]
+    assert sorted(sources) == ["VA_N_a", "VA_a"]
+    for (t, v), (t_n, v_n) in zip(sources["VA_a"], sources["VA_N_a"]):
+        assert t == t_n and v + v_n == pytest.approx(1.3 + 0.9)
+    # 20 % to 80 % of each ramp in 20 ps, both edges
+    ramps = [(b[0] - a[0]) * 0.6 for a, b in zip(sources["VA_a"], sources["VA_a"][1:]) if a[1] != b[1]]
+    assert ramps == pytest.approx([20e-12, 20e-12], abs=0.01e-12)
+
+
+def crossing_waves(rise_s, fall_s):
+    """Y - Y_N of each side crosses zero rise_s after A rises and fall_s after it falls: both outputs move
+    between the type I levels in 20 ps straight ramps centred on the crossing."""
+    inst, = agreement.plan.cell_plan("stv_buf_t1")["instances"]
+    time = np.arange(0, agreement.plan.stop_time([inst]), 0.25e-12)
+    columns = {}
+    for side, scale in zip(agreement.SIDES, (1.1, 1.0)):
+        rise_at = agreement.plan.event_at(inst, 0) + rise_s * scale
+        fall_at = agreement.plan.event_at(inst, 1) + fall_s * scale
+        share = np.clip((time - rise_at) / 20e-12 + 0.5, 0, 1) - np.clip((time - fall_at) / 20e-12 + 0.5, 0, 1)
+        columns[f"v(y_a_{side})"] = 1.1 + 0.4 * share
+        columns[f"v(y_n_a_{side})"] = 1.5 - 0.4 * share
+    return wv.Waves(time, columns), [inst]
+
+
+def test_buffer_delays_are_a_to_y_on_both_edges():
+    waves, instances = crossing_waves(8e-12, 9e-12)
+    schematic = agreement.differential_delays(waves, instances, "schematic")
+    assert schematic == pytest.approx({"a_a_y_rise": 8e-12, "a_a_y_fall": 9e-12}, abs=0.01e-12)
+    delays = agreement.compare(agreement.differential_delays(waves, instances, "extracted"), schematic)
+    assert agreement.report_lines(delays)[-1] == "error_pct = 10.000"
+
+
+def test_buffer_schematic_against_itself(tmp_path, netlist_dir):
+    """The schematic netlist on both sides, in ngspice: equal delays, every one positive."""
+    setting = agreement.hand_setting("stv_buf_t1", "tt", folder=tmp_path / "run")
+    setting.extracted = netlist_dir / "stv_buf_t1.spice"
+    delays = agreement.run("stv_buf_t1", setting, netlist_dir / "stv_buf_t1.spice", netlist_dir / "stv_bias.spice")
+    assert [delay.name for delay in delays] == ["a_a_y_fall", "a_a_y_rise"]
+    for delay in delays:
+        assert delay.extracted_s == pytest.approx(delay.schematic_s, abs=1e-15) and delay.schematic_s > 0
+
+
+# --- the figures against half the time step -----------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["stv_latch", "stv_buf_t1"])
+def test_delays_against_half_the_time_step(cell, tmp_path):
     """The extracted netlists come from `make` (make extract), as in `make check`."""
     extracted = ROOT / "build" / "extracted"
-    missing = [name for name in ("stv_latch.spice", "stv_bias.spice") if not (extracted / name).is_file()]
+    missing = [name for name in (f"{cell}.spice", "stv_bias.spice") if not (extracted / name).is_file()]
     assert not missing, f"build/extracted lacks {', '.join(missing)}: run make first"
 
     def one(step_s):
-        setting = agreement.hand_setting("stv_latch", "tt", folder=tmp_path / f"step_{step_s * 1e12:g}")
-        return agreement.run("stv_latch", setting, ROOT / "build" / "netlist" / "stv_latch.spice",
+        setting = agreement.hand_setting(cell, "tt", folder=tmp_path / f"step_{step_s * 1e12:g}")
+        return agreement.run(cell, setting, ROOT / "build" / "netlist" / f"{cell}.spice",
                              extracted / "stv_bias.spice", max_step=step_s)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

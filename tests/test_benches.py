@@ -157,7 +157,8 @@ def level_params():
     return {f"{t}_{w}_below": DATA["levels"][t][f"{w}_below_vcc_v"] for t in ("type1", "type2") for w in ("high", "low")}
 
 
-@pytest.mark.parametrize("bench", ["bias_ref", "latch_levels", "mux2_levels", "mux2_chain", "bias_startup", "vee_sense"])
+@pytest.mark.parametrize("bench", ["bias_ref", "latch_levels", "mux2_levels", "buf_t1_levels", "mux2_chain",
+                                   "bias_startup", "vee_sense"])
 def test_deck_params_are_the_spec(bench):
     params = deck_params(BENCHES / f"{bench}.sp")
     levels = {k: v for k, v in params.items() if k.endswith("_below")}

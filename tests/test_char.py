@@ -14,17 +14,22 @@
   the smallest of the pins', each in both orders.
 - Charge against a hand integral; energy's sign and slope, and leakage, against hand figures from the committed
   Liberty (lib/stelvo_tt_1p50V_27C.lib).
+- The plans: every arc is measured on both edges, in the sense its unateness gives, and the clock buffer
+  stv_buf_t1 has exactly A to Y and A to Y_N from one side state, with A_N the complement of A. A type I output
+  is timed at 50 % of its own swing, as a type II one is.
+- The levels and legal expression that signoff_keys proposes are those of signoff/stelvo.cells.toml.
 The second simulation of a Liberty delay with another time step is in test_liberty.py.
 """
 import pathlib
 import re
 import subprocess
+import tomllib
 
 import numpy as np
 import pytest
 
 from stelvo import spec
-from stelvo.char import CharError, cli, corners, decks, measure, plan, runner, setup_hold, waves as wv
+from stelvo.char import CharError, cli, corners, decks, measure, plan, runner, setup_hold, signoff_keys, waves as wv
 
 ROOT = spec.ROOT
 CASES = ROOT / "tests" / "cases" / "char"
@@ -378,3 +383,126 @@ def test_rc_delay_against_hand_value(tmp_path):
     hand = np.log(2) * 1e3 * 100e-15
     assert crossing - 100e-12 == pytest.approx(hand, rel=0.02)
     assert pool.counts["rc"] == 1
+
+
+# The plans: arcs, unateness and side states
+
+def measured_edges(cell):
+    """{(pin, related, output rises): [(instance, related rises)]} over the cell's plan."""
+    found = {}
+    for inst in plan.cell_plan(cell)["instances"]:
+        for entry in inst.measures:
+            event = inst.events[entry.event]
+            assert event.pin == entry.related and event.measured, (cell, inst.name, entry)
+            for pin, rises in entry.outputs:
+                found.setdefault((pin, entry.related, rises), []).append((inst.name, event.level == 1))
+    return found
+
+
+@pytest.mark.parametrize("cell", sorted(plan.CELLS))
+def test_every_arc_is_measured_on_both_edges_in_the_sense_of_its_unateness(cell):
+    arcs = plan.cell_plan(cell)["arcs"]
+    found = measured_edges(cell)
+    assert {(pin, related) for pin, related, _ in found} == {(arc.pin, arc.related) for arc in arcs}
+    for arc in arcs:
+        for rises in (True, False):
+            states = found.get((arc.pin, arc.related, rises))
+            assert states, (arc, rises)
+            if arc.timing_sense == "non_unate":
+                continue
+            wanted = rises if arc.timing_sense == "positive_unate" else not rises
+            assert all(related_rises == wanted for _, related_rises in states), (arc, rises, states)
+
+
+def test_buffer_plan_has_its_two_arcs_from_one_side_state():
+    buffer = plan.cell_plan("stv_buf_t1")
+    assert buffer["arcs"] == (plan.Arc("Y", "A", "combinational", "positive_unate"),
+                              plan.Arc("Y_N", "A", "combinational", "negative_unate"))
+    found = measured_edges("stv_buf_t1")
+    assert sorted(found) == sorted((pin, "A", rises) for pin in ("Y", "Y_N") for rises in (True, False))
+    # one input pair, so there is no side state to choose from
+    assert all(len(states) == 1 for states in found.values())
+    inst, = buffer["instances"]
+    assert inst.start == {"A": 0}
+    assert [(event.pin, event.level, event.measured) for event in inst.events] == [("A", 1, True), ("A", 0, True)]
+
+
+def test_buffer_drives_a_n_as_the_complement_that_its_legal_expression_wants():
+    data = spec.load()
+    assert signoff_keys.legal(data, "stv_buf_t1") == "(A ^ A_N)"
+    levels = plan.pin_levels(data, "stv_buf_t1", 1.5)
+    inst, = plan.cell_plan("stv_buf_t1")["instances"]
+    found = plan.sources(inst, levels, 20e-12)
+    assert set(found) == {"A", "A_N"}
+    low, high = levels["A"]
+    for (t, v), (t_n, v_n) in zip(found["A"], found["A_N"]):
+        assert t == t_n and v + v_n == pytest.approx(low + high)
+    assert [v for _, v in found["A"]] == pytest.approx([low, low, high, high, low])
+
+
+def test_buffer_pins_take_the_levels_of_their_types():
+    data = spec.load()
+    levels = plan.pin_levels(data, "stv_buf_t1", 1.5)
+    type1, type2 = data["levels"]["type1"], data["levels"]["type2"]
+    for pin in ("A", "A_N"):
+        assert levels[pin] == pytest.approx((1.5 - type2["low_below_vcc_v"], 1.5 - type2["high_below_vcc_v"]))
+    for pin in ("Y", "Y_N"):
+        assert levels[pin] == pytest.approx((1.5 - type1["low_below_vcc_v"], 1.5 - type1["high_below_vcc_v"]))
+
+
+def test_buffer_tables_hold_both_arcs_and_the_energy_of_y(monkeypatch):
+    monkeypatch.setattr(plan, "SLEWS_S", (50e-12,))
+    monkeypatch.setattr(plan, "LOADS_F", (2e-15,))
+    arcs = {(pin, "A", rises): [("a", 6e-12 if rises else 9e-12, 3e-11)] for pin in ("Y", "Y_N") for rises in (True, False)}
+    energy = {("Y", "A", rises): [-2e-14] for rises in (True, False)}
+    figures = figures_with(arcs) | {"energy": energy, "capacitance": {"A": [6e-15], "A_N": [6e-15]}, "leakage_w": [6e-4]}
+    table, power, capacitance, leakage = cli.tables("stv_buf_t1", {(0, 0): figures})
+    assert [(entry["pin"], entry["timing_sense"]) for entry in table] == [("Y", "positive_unate"), ("Y_N", "negative_unate")]
+    assert all(entry["cell_rise_s"] == [[6e-12]] and entry["cell_fall_s"] == [[9e-12]] for entry in table)
+    assert [(entry["pin"], entry["related"]) for entry in power] == [("Y", "A")]
+    assert capacitance == {"A": 6e-15, "A_N": 6e-15} and leakage["mean_w"] == 6e-4
+
+
+# A type I output is timed at 50 % of its own swing
+
+def output_waves(inst, pin, before, after, vdd=1.5):
+    """The pin moves from before to after in a straight 40 ps ramp that starts 10 ps after the input's 50 %;
+    both VCC sources deliver a steady 1 mA."""
+    time = np.arange(0, plan.stop_time([inst]) + 1e-12, 0.5e-12)
+    start = plan.event_at(inst, 0) + 10e-12
+    steady = np.full(time.size, -1e-3)
+    return wv.Waves(time, {f"v({pin.lower()}_x)": before + (after - before) * np.clip((time - start) / 40e-12, 0, 1),
+                           "i(vcc_x)": steady, "i(vccb_x)": steady,
+                           "i(va_x)": np.zeros(time.size), "i(va_n_x)": np.zeros(time.size)})
+
+
+@pytest.mark.parametrize("rises", [True, False])
+@pytest.mark.parametrize("cell, before, after", [("stv_buf_t1", 1.1, 1.5), ("stv_buf_t1", 1.1, 1.47),
+                                                 ("stv_mux2", 0.9, 1.3)],
+                         ids=["type I", "type I, high below VCC", "type II"])
+def test_output_is_timed_at_the_middle_of_its_own_swing(rises, cell, before, after):
+    """A type I high sits at VCC, less what its load draws: the thresholds follow the settled levels, not the
+    spec's."""
+    data = spec.load()
+    levels = plan.pin_levels(data, cell, 1.5)
+    assert levels["Y"] == pytest.approx((1.1, 1.5) if cell == "stv_buf_t1" else (0.9, 1.3))
+    if not rises:
+        before, after = after, before
+    inst = plan.Instance("x", {"A": 0}, (plan.Event("A", 1, True),), (plan.Measure(0, "A", (("Y", rises),)),))
+    found = measure.point(output_waves(inst, "Y", before, after), [inst], {}, levels, 1.5, 50e-12, 2e-15)
+    (_, delay, slew), = found["arcs"][("Y", "A", rises)]
+    assert delay == pytest.approx(30e-12, abs=0.1e-12)
+    assert slew == pytest.approx(24e-12, abs=0.1e-12)
+
+
+# Keys for signoff
+
+def test_signoff_keys_are_those_of_the_cells_file():
+    data = spec.load()
+    configured = {cell["name"]: cell for cell in
+                  tomllib.loads((ROOT / "signoff" / "stelvo.cells.toml").read_text())["cell"] if "legal" in cell}
+    assert sorted(configured) == sorted(signoff_keys.LOGIC_CELLS) == sorted(cli.DEFAULT_CELLS)
+    for name in signoff_keys.LOGIC_CELLS:
+        assert signoff_keys.legal(data, name) == configured[name]["legal"], name
+        assert signoff_keys.levels(data, name) == configured[name]["levels"], name
+    assert signoff_keys.levels(data, "stv_buf_t1")["Y"] == ["vdd - 0.3", "vdd - 0.1"]

@@ -2,7 +2,8 @@
 supply and the mean, sigma and judged figure of each mismatch row, takes the kit cell's area from the kit's LEF,
 lists signoff/pending's Liberty rows, and fails on a missing or garbled input. With the ff_cold Liberty at hand,
 ff_cold has its timing and single-ended delays beside ss_cold; without it, the sheet fails unless a pending row
-names the file."""
+names the file. The clock buffer stv_buf_t1 has no mismatch rows, and its sheet says so where the latch's has
+the mismatch table."""
 import functools
 import json
 import pathlib
@@ -14,6 +15,7 @@ from stelvo import datasheet, liberty, spec
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SPEC_ROWS = spec.ROOT / "signoff" / "stelvo.spec.toml"
+CELLS_ROWS = spec.ROOT / "signoff" / "stelvo.cells.toml"
 
 
 def mismatch_of_sheet(cell, corner, vdd):
@@ -72,6 +74,8 @@ def test_kit_areas_against_the_issue():
     # The issue "Use case 1, first cells" gives 30.84 um2 and 18.14 um2 for the kit cells.
     assert datasheet.kit_area("sg13g2_dlhq_1") == pytest.approx(30.84, abs=0.01)
     assert datasheet.kit_area("sg13g2_mux2_1") == pytest.approx(18.14, abs=0.01)
+    # SIZE 1.92 BY 3.78 in the kit's LEF
+    assert datasheet.kit_area("sg13g2_buf_1") == pytest.approx(7.26, abs=0.01)
     with pytest.raises(datasheet.DatasheetError, match="no SIZE of nokit_cell"):
         datasheet.kit_area("nokit_cell")
 
@@ -246,11 +250,11 @@ def cold_tree(tmp_path, monkeypatch, pending_text, with_ff_cold):
         shutil.copy(path, root / "lib")
     (root / FF_COLD_LIB).unlink(missing_ok=True)
     if with_ff_cold:
-        for cell in ("stv_latch", "stv_mux2"):
+        for cell in liberty.DEFAULT_CELLS:
             (tmp_path / "char" / cell).mkdir(parents=True)
             shutil.copy(CASES / "char" / f"{cell}_ff_cold.json", tmp_path / "char" / cell / "ff_cold.json")
         liberty.write("ff_cold", char_dir=tmp_path / "char", out=root / "lib",
-                      areas={"stv_latch": 495.33, "stv_mux2": 495.33})
+                      areas={cell: 495.33 for cell in liberty.DEFAULT_CELLS})
     pending = tmp_path / "pending"
     pending.write_text(pending_text)
     monkeypatch.setattr(datasheet, "ROOT", root)
@@ -437,3 +441,70 @@ def test_a_mismatch_row_missing_from_a_run_or_not_3sigma_fails():
                                  "stelvo", [1.35])
     with pytest.raises(datasheet.DatasheetError, match="row latch_swing is not a 3sigma row"):
         datasheet.mismatch_lines("latch_swing", spec_row("latch_swing"), mismatch, "stelvo", [1.35])
+
+
+# The clock buffer: no mismatch rows, one arc beside sg13g2_buf_1
+
+
+def test_every_row_a_sheet_names_is_a_row_of_the_signoff_files():
+    rows = datasheet.read_rows([SPEC_ROWS, CELLS_ROWS])
+    for cell, names in datasheet.CELL_ROWS.items():
+        assert not set(names + datasheet.SHARED_ROWS + datasheet.MISMATCH_ROWS[cell]) - set(rows), cell
+    assert set(datasheet.CELL_ROWS) == set(datasheet.MISMATCH_ROWS) == set(datasheet.KIT_BESIDE) == \
+        set(datasheet.ARCS) == set(datasheet.CONSTRAINTS) == set(datasheet.AGREEMENT_BENCH)
+
+
+def sheet_with_char_liberty(cell, tmp_path, monkeypatch, mismatch, differential):
+    """The sheet of cell at tt, its timing read from a Liberty written from tests/cases/char."""
+    for name in liberty.DEFAULT_CELLS:
+        (tmp_path / "char" / name).mkdir(parents=True)
+        shutil.copy(CASES / "char" / f"{name}_tt.json", tmp_path / "char" / name / "tt.json")
+    lib = liberty.write("tt", char_dir=tmp_path / "char", out=tmp_path / "lib",
+                        areas={name: 495.33 for name in liberty.DEFAULT_CELLS})
+    pending = tmp_path / "pending"
+    pending.write_text("brief:stv_tie   not built: type I constant 1 and 0\n")
+    monkeypatch.setattr(datasheet, "pending_model_rows", functools.partial(datasheet.pending_model_rows, pending))
+    monkeypatch.setattr(datasheet, "corner_libs", lambda: {"tt": lib})
+    names = datasheet.CELL_ROWS[cell] + datasheet.SHARED_ROWS
+    values = {name: {("tt", 1.5): [1.0, 2.0]} for name in names}
+    rows = datasheet.read_rows([SPEC_ROWS, CELLS_ROWS])
+    runs = [("stelvo", "make signoff", values, mismatch, {f"{cell}.area_um2": 250.0})]
+    return datasheet.datasheet(cell, runs, rows, spec.load(), "c05e316", differential).splitlines()
+
+
+BUFFER_DIFFERENTIAL = {"tt": {"a_a_y_rise": {"extracted": 9.4, "schematic": 8.2},
+                              "a_a_y_fall": {"extracted": 9.1, "schematic": 8.0}}}
+
+
+def test_buffer_sheet_has_no_mismatch_table(tmp_path, monkeypatch):
+    lines = sheet_with_char_liberty("stv_buf_t1", tmp_path, monkeypatch, {}, BUFFER_DIFFERENTIAL)
+    at = lines.index("## Under mismatch")
+    assert lines[at + 2] == "The specification holds no mismatch rows for this cell."
+    assert not any(line.startswith("| row | unit | limit | samples |") for line in lines)
+    for row, limit in (("buf_t1_swing", "360 to 440"), ("buf_t1_current", "320 to 480"),
+                       ("buf_t1_tail_node", ">= 200"), ("buf_t1_delay_agreement", "<= 20")):
+        assert any(line.startswith(f"| {row} | ") and f" | {limit} | tt | " in line for line in lines), row
+
+
+def test_buffer_sheet_sets_its_arc_beside_the_kit_buffer(tmp_path, monkeypatch):
+    lines = sheet_with_char_liberty("stv_buf_t1", tmp_path, monkeypatch, {}, BUFFER_DIFFERENTIAL)
+    case = CASES / "char" / "stv_buf_t1_tt.json"
+    from stelvo import libtiming
+    kit = libtiming.arc_delays(datasheet.kit_lib("tt"), "sg13g2_buf_1", "X", "A", 0.05, 0.01)
+    assert f"| A to Y | tt | {ps_at(case, 'Y', 'A', 1, 1)} | A to X | {datasheet.ps_pair(kit)} |" in lines
+    assert "| stv_buf_t1 | 250.00 | signoff figure stv_buf_t1.area_um2 |" in lines
+    assert "| sg13g2_buf_1 | 7.26 | the kit's sg13g2_stdcell LEF SIZE |" in lines
+    # one arc, no constraint
+    timing = lines[lines.index("## Timing"):lines.index("## Differential delay")]
+    assert len([line for line in timing if line.startswith("| A to Y | ")]) == 1
+    assert not any("setup" in line or "hold" in line for line in timing)
+    # the differential delay beside the single-ended one at 20 ps and 10 fF
+    assert f"| A to Y | tt | 9.4 / 9.1 | 8.2 / 8.0 | {ps_at(case, 'Y', 'A', 0, 1)} |" in lines
+    assert any("agreement bench buf_t1_agreement" in line for line in lines)
+
+
+def test_latch_sheet_keeps_its_mismatch_table(tmp_path, monkeypatch):
+    lines = sheet_with_char_liberty("stv_latch", tmp_path, monkeypatch, mismatch_of_sheet("stv_latch", "tt", 1.5), None)
+    assert "The specification holds no mismatch rows for this cell." not in lines
+    assert "| latch_swing_mismatch_least | mV | >= 360 | 30 | tt | 400 / 10 / 370 met | stelvo |" in lines
+    assert "## Differential delay" not in lines

@@ -1,8 +1,8 @@
 """The Liberty and Verilog writers, stelvo/liberty.py and stelvo/verilog.py (issue 4).
 
 - From the characterisations in tests/cases/char (copies of a tt run), the Liberty has the pins, directions,
-  complementary pins, functions, the latch group, VBIAS as an input with no timing, the pg_pins and the area;
-  OpenSTA reads it with no warning and Yosys reads it.
+  complementary pins, functions, the latch group, VBIAS as an input with no timing, the pg_pins and the area,
+  and its header names each cell's pins by level type; OpenSTA reads it with no warning and Yosys reads it.
 - From the ff_cold characterisations in tests/cases/char, the fast-cold Liberty has the name, supply,
   temperature and VCC map of the locked ff_cold corner, and OpenSTA and Yosys read it.
 - A missing or garbled characterisation, a missing key, two cells of different grids, a missing area and a
@@ -11,7 +11,7 @@
 - A Liberty file with a garbled value, a cut one and one with text after the library group each fail to parse
   with a message.
 - The Verilog's specify delays are the Liberty's entries at 50 ps and 10 fF; $setuphold takes the larger of the
-  rise and fall constraints, in both orders; Icarus compiles it.
+  rise and fall constraints, in both orders; Icarus compiles it, and the buffer's model follows its input pair.
 - Against a second simulation, on the committed lib/stelvo_tt_1p50V_27C.lib and build/extracted (make extract):
   one delay (stv_mux2 A to Y fall at 50 ps, 10 fF) with a 0.5 ps time step against the characteriser's 2 ps;
   stv_latch's setup and hold, each 5 ps past its limit works and 5 ps short of it does not, with a 1 ps step.
@@ -33,13 +33,13 @@ from stelvo.char import CharError, corners, decks, measure, plan, runner, setup_
 
 ROOT = spec.ROOT
 CASES = ROOT / "tests" / "cases" / "char"
-AREAS = {"stv_latch": 495.33, "stv_mux2": 495.33}
+AREAS = {"stv_latch": 495.33, "stv_mux2": 495.33, "stv_buf_t1": 254.02}
 COMMITTED_TT = ROOT / "lib" / "stelvo_tt_1p50V_27C.lib"
 
 
 @pytest.fixture
 def char_dir(tmp_path):
-    for cell in ("stv_latch", "stv_mux2"):
+    for cell in liberty.DEFAULT_CELLS:
         (tmp_path / "char" / cell).mkdir(parents=True)
         shutil.copy(CASES / f"{cell}_tt.json", tmp_path / "char" / cell / "tt.json")
     return tmp_path / "char"
@@ -52,7 +52,7 @@ def written(char_dir, tmp_path):
 
 @pytest.fixture
 def written_ff_cold(tmp_path):
-    for cell in ("stv_latch", "stv_mux2"):
+    for cell in liberty.DEFAULT_CELLS:
         (tmp_path / "char" / cell).mkdir(parents=True)
         shutil.copy(CASES / f"{cell}_ff_cold.json", tmp_path / "char" / cell / "ff_cold.json")
     return liberty.write("ff_cold", char_dir=tmp_path / "char", out=tmp_path / "lib", areas=AREAS)
@@ -69,7 +69,7 @@ def test_file_is_named_as_the_locked_corner(written):
 
 def test_pins_directions_and_complements(written):
     data = spec.load()
-    for name in ("stv_latch", "stv_mux2"):
+    for name in liberty.DEFAULT_CELLS:
         cell, wanted = cell_group(written, name), spec.cell(data, name)
         pins = {pin.args[0]: pin for pin in cell.all("pin")}
         assert set(pins) == set(wanted["inputs"]) | set(wanted["outputs"]) | {"VBIAS"}
@@ -95,6 +95,26 @@ def test_functions_and_latch_group(written):
     assert functions["Q"] == "IQ" and functions["Q_N"] == "IQN"
     mux = {pin.args[0]: pin.attributes.get("function") for pin in cell_group(written, "stv_mux2").all("pin")}
     assert mux["Y"] == "(A & !S) | (B & S)" and mux["Y_N"] == "!((A & !S) | (B & S))"
+    buffer = cell_group(written, "stv_buf_t1")
+    assert not buffer.all("latch")
+    assert {pin.args[0]: pin.attributes.get("function") for pin in buffer.all("pin")} == {
+        "A": None, "A_N": None, "VBIAS": None, "Y": "A", "Y_N": "!A"}
+
+
+def test_buffer_arcs_and_unateness(written):
+    pins = {pin.args[0]: pin for pin in cell_group(written, "stv_buf_t1").all("pin")}
+    found = {(name, t.attributes["related_pin"], t.attributes["timing_type"], t.attributes["timing_sense"])
+             for name in ("Y", "Y_N") for t in pins[name].all("timing")}
+    assert found == {("Y", "A", "combinational", "positive_unate"), ("Y_N", "A", "combinational", "negative_unate")}
+    assert not pins["A"].all("timing") and not pins["A_N"].all("timing")
+
+
+def test_header_names_each_cells_pins_by_level_type(written):
+    header = written.read_text().split("library (", 1)[0]
+    assert " *   stv_latch: type I CK, CK_N; type II D, D_N, Q, Q_N\n" in header
+    assert " *   stv_mux2: type I S, S_N; type II A, A_N, B, B_N, Y, Y_N\n" in header
+    assert " *   stv_buf_t1: type I Y, Y_N; type II A, A_N\n" in header
+    assert "a type I pin swings VCC to VCC - 0.4 V" in header
 
 
 def test_latch_constraints_and_arcs(written):
@@ -124,7 +144,7 @@ def test_opensta_and_yosys_read_it(corner, request, tmp_path):
     script.write_text(f"read_liberty {written}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
     done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     text = done.stdout + done.stderr
-    assert "CELLS 2" in text, text
+    assert f"CELLS {len(liberty.DEFAULT_CELLS)}" in text, text
     assert not re.search(r"(?im)^\[?(warning|error)", text), text
     done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {written}"], capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
@@ -218,8 +238,10 @@ def test_an_area_figure_that_is_no_number_fails(tmp_path, value):
 
 
 def test_truncated_liberty_fails_to_parse(written):
+    # Cut at a line end, so that the parser reaches the end of the text with groups still open.
+    text = written.read_text()
     with pytest.raises(libparse.LibertyParseError, match="does not close"):
-        libparse.parse(written.read_text()[:-200])
+        libparse.parse(text[:text.rindex("\n", 0, len(text) - 200) + 1])
 
 
 SMALL_LIBERTY = """library (small) {
@@ -269,7 +291,7 @@ def test_empty_or_cut_liberty_fails_with_a_message(text, message):
 # Verilog
 
 def test_specify_delays_are_the_liberty_entries(written, tmp_path):
-    paths = verilog.write(["stv_latch", "stv_mux2"], written, tmp_path / "v")
+    paths = verilog.write(list(verilog.DEFAULT_CELLS), written, tmp_path / "v")
     library = libparse.parse(written.read_text())
     slews, loads = verilog.template_axes(library)
     i, j = slews.index(0.05), loads.index(0.01)
@@ -280,8 +302,40 @@ def test_specify_delays_are_the_liberty_entries(written, tmp_path):
     fall = libparse.values(timing.one("cell_fall", "stelvo_delay_3x3"))[i][j]
     assert f"(D => Q) = ({rise:.6g}, {fall:.6g});" in text
     assert "Generated by stelvo/verilog.py" in text
+    buffer = library.one("cell", "stv_buf_t1")
+    text = paths[verilog.DEFAULT_CELLS.index("stv_buf_t1")].read_text()
+    for pin in ("Y", "Y_N"):
+        timing, = buffer.one("pin", pin).all("timing")
+        rise, fall = (libparse.values(timing.one(f"cell_{edge}", "stelvo_delay_3x3"))[i][j] for edge in ("rise", "fall"))
+        assert f"(A => {pin}) = ({rise:.6g}, {fall:.6g});" in text
     done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "x.vvp"), *map(str, paths)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+BUFFER_BENCH = """module bench;
+  reg A, A_N;
+  wire Y, Y_N;
+  stv_buf_t1 dut (.A(A), .A_N(A_N), .Y(Y), .Y_N(Y_N), .VBIAS(1'b0));
+  initial begin
+    A = 1'b1; A_N = 1'b0; #1 $display("STATE %b%b", Y, Y_N);
+    A = 1'b0; A_N = 1'b1; #1 $display("STATE %b%b", Y, Y_N);
+    A = 1'b1; A_N = 1'b1; #1 $display("STATE %b%b", Y, Y_N);
+    A = 1'b0; A_N = 1'b0; #1 $display("STATE %b%b", Y, Y_N);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_buffer_model_follows_its_input_pair(written, tmp_path):
+    path, = verilog.write(["stv_buf_t1"], written, tmp_path / "v")
+    bench = tmp_path / "bench.v"
+    bench.write_text(BUFFER_BENCH)
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "b.vvp"), str(bench), str(path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "b.vvp")], capture_output=True, text=True, timeout=60)
+    assert re.findall(r"STATE (\S+)", done.stdout) == ["10", "01", "xx", "xx"], done.stdout
 
 
 @pytest.mark.parametrize("rise, fall", [(0.030, 0.050), (0.050, 0.030)])
@@ -377,7 +431,7 @@ def test_energy_slope_against_hand_value():
     library = committed()
     vdd = corners.get("tt").vdd
     slews, loads = verilog.template_axes(library)
-    for name, pin in (("stv_latch", "Q"), ("stv_mux2", "Y")):
+    for name, pin in (("stv_latch", "Q"), ("stv_mux2", "Y"), ("stv_buf_t1", "Y")):
         for power in library.one("cell", name).one("pin", pin).all("internal_power"):
             for kind in ("rise_power", "fall_power"):
                 slope = (table_at(power, kind, 1, 2) - table_at(power, kind, 1, 0)) * 1e-12 / ((loads[2] - loads[0]) * 1e-12)
@@ -388,7 +442,7 @@ def test_energy_slope_against_hand_value():
 def test_leakage_against_the_spec_current():
     library = committed()
     data, vdd = spec.load(), corners.get("tt").vdd
-    for name in ("stv_latch", "stv_mux2"):
+    for name in liberty.DEFAULT_CELLS:
         watts = float(library.one("cell", name).attributes["cell_leakage_power"]) * 1e-6
         assert watts / vdd == pytest.approx(spec.cell(data, name)["current_ua"] * 1e-6, rel=0.1)
 

@@ -12,7 +12,7 @@ from stelvo import generate, lvs_klayout, spec
 ROOT = spec.ROOT
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "lvs_klayout"
 FAULTS = pathlib.Path(__file__).resolve().parent / "faults"
-CELLS = ["stv_latch", "stv_mux2", "stv_bias"]
+CELLS = ["stv_latch", "stv_mux2", "stv_buf_t1", "stv_bias"]
 NETLIST = "/nowhere/stv_latch.lvs.spice"
 
 # fault patch -> the cell whose KLayout verdict it must fail
@@ -188,7 +188,7 @@ def patched_gds(folder, patch, cell):
 
 @pytest.fixture(scope="module")
 def deck_results(tmp_path_factory, netlist_dir):
-    """{name: Verdict} of the deck on the three cells as drawn and on each fault patch's copy."""
+    """{name: Verdict} of the deck on the cells as drawn and on each fault patch's copy."""
     jobs = {}
     for cell in CELLS:
         folder = tmp_path_factory.mktemp(cell)

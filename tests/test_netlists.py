@@ -274,3 +274,23 @@ def test_bias_lvs_form_as_the_kit_deck_reads_it(built):
     assert [words[1:3] for words in taps] == [["VCC", "well"]]
     bulks = {words[4] for words in lines if len(words) > 5 and words[5] == "sg13_lv_pmos"}
     assert bulks == {"well"}
+
+
+def test_buf_t1_is_one_pair_on_one_tail_without_level_shift(built):
+    """stv_buf_t1: Q1 and Q2 on one tail, each collector on an R_L straight from VCC (type I out: no R_SH), Y on
+    the A_N side so that Y = A."""
+    devices = netlists.instances(built("stv_buf_t1")["sim"])
+    dev = DATA["devices"]
+    assert {name: nodes for name, (nodes, _model, _params) in devices.items()} == {
+        "RL1": ["VCC", "Y_N", "VEE"], "RL2": ["VCC", "Y", "VEE"],
+        "Q1": ["Y_N", "A", "tail", "VEE"], "Q2": ["Y", "A_N", "tail", "VEE"],
+        "M1": ["tail", "VBIAS", "VEE", "VEE"]}
+    assert all(int(devices[q][2]["Nx"]) == dev["npn_nx"] for q in ("Q1", "Q2"))
+    tail = dev["tail_nmos"]
+    params = devices["M1"][2]
+    assert (si(params["w"]), si(params["l"]), int(params["ng"])) == pytest.approx(
+        (tail["w_um"] * 1e-6, tail["l_um"] * 1e-6, tail["ng"]))
+    for name in ("RL1", "RL2"):
+        params = devices[name][2]
+        assert (si(params["w"]), si(params["l"])) == pytest.approx(
+            (dev["r_load"]["w_um"] * 1e-6, dev["r_load"]["l_um"] * 1e-6)), name

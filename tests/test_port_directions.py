@@ -157,7 +157,7 @@ def test_unknown_cell_names_cell_and_spec():
 # Command line
 
 def test_command_line_passes_on_real_cells():
-    cells = ["stv_latch", "stv_mux2", "stv_bias"]
+    cells = ["stv_latch", "stv_mux2", "stv_buf_t1", "stv_bias"]
     result = subprocess.run([sys.executable, "-m", "stelvo.port_directions", *cells],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

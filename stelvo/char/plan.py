@@ -84,6 +84,11 @@ MUX_INSTANCES = _data_instances("A", "B", "S", 0) + _data_instances("B", "A", "S
              (Measure(0, "S", (("Y", False), ("Y_N", True))), Measure(1, "S", (("Y", True), ("Y_N", False))))),
 )
 
+BUFFER_INSTANCES = (
+    Instance("a", {"A": 0}, (Event("A", 1, True), Event("A", 0, True)),
+             (Measure(0, "A", (("Y", True), ("Y_N", False))), Measure(1, "A", (("Y", False), ("Y_N", True))))),
+)
+
 CELLS = {
     "stv_latch": {
         "instances": LATCH_INSTANCES,
@@ -95,6 +100,10 @@ CELLS = {
         "arcs": (Arc("Y", "A", "combinational", "positive_unate"), Arc("Y", "B", "combinational", "positive_unate"),
                  Arc("Y", "S", "combinational", "non_unate"), Arc("Y_N", "A", "combinational", "negative_unate"),
                  Arc("Y_N", "B", "combinational", "negative_unate"), Arc("Y_N", "S", "combinational", "non_unate")),
+    },
+    "stv_buf_t1": {
+        "instances": BUFFER_INSTANCES,
+        "arcs": (Arc("Y", "A", "combinational", "positive_unate"), Arc("Y_N", "A", "combinational", "negative_unate")),
     },
 }
 

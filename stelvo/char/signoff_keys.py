@@ -15,6 +15,7 @@ import sys
 
 from .. import spec
 
+LOGIC_CELLS = ("stv_latch", "stv_mux2", "stv_buf_t1")
 OUTPUT_MARGIN = 0.25  # share of the swing between a settled output level and its bound
 
 
@@ -52,7 +53,7 @@ include = "signoff/stelvo.limits.toml"
 name = "dev_models"
 
 [library]
-cells = ["stv_latch", "stv_mux2", "stv_bias"]
+cells = ["stv_latch", "stv_mux2", "stv_buf_t1", "stv_bias"]
 layout = "build/gds/{cell}.gds"
 schematic = "build/netlist/{cell}.spice"
 lef = "lef/{cell}.lef"
@@ -79,7 +80,7 @@ deck = "benches/bias_ref.sp"
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m stelvo.char.signoff_keys", description=__doc__.splitlines()[0])
     parser.add_argument("--dev", help="write a whole dev configuration here")
-    parser.add_argument("cells", nargs="*", default=["stv_latch", "stv_mux2"])
+    parser.add_argument("cells", nargs="*", default=list(LOGIC_CELLS))
     args = parser.parse_args(argv)
     data = spec.load()
     blocks = "\n".join(cell_block(data, name) for name in args.cells)

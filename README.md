@@ -16,6 +16,7 @@ project; the project's review table is docs/review.md.
 |---|---|---|
 | stv_latch | clock-steered latch, transparent while CK low | schematic, layout, LEF, Liberty, Verilog, datasheet |
 | stv_mux2 | Y = S ? B : A, clock-steered pairs | schematic, layout, LEF, Liberty, Verilog, datasheet |
+| stv_buf_t1 | clock buffer, one pair: type II in, type I out, Y = A; drives CK and S from Stelvo logic | schematic, layout, LEF, Liberty, Verilog, datasheet |
 | stv_bias | VBIAS for every tail; I_T * R_L held constant, self-starting (docs/stv_bias.md) | schematic, layout, LEF |
 
 Everything else of the plan stands in signoff/pending with its reason.
@@ -58,9 +59,10 @@ Other targets:
 | `make datasheets` | docs/datasheets/, after `make signoff` and `make cold` |
 | `make test` | pytest |
 
-`make char` runs 58 ngspice runs (20 per corner for stv_latch, 9 for stv_mux2), one thread each, in a pool of
-CHAR_WORKERS workers (default nproc). benchmarks/time_char.sh timed it in the issue "Use case 1, models" on
-an 8-core machine: 375 s with 2 workers, 112 s with 8 (design review finding B1).
+`make char` runs 76 ngspice runs (20 per corner for stv_latch, 9 each for stv_mux2 and stv_buf_t1), one thread
+each, in a pool of CHAR_WORKERS workers (default nproc). benchmarks/time_char.sh timed the 58 runs of stv_latch and
+stv_mux2 alone in the issue "Use case 1, models" on an 8-core machine: 375 s with 2 workers, 112 s with 8 (design
+review finding B1).
 
 `.ci/run` installs the apt packages that the project uses (make, rsync, patch) and runs `make check` with an
 empty HOME.

@@ -8,7 +8,7 @@ the parts that the issue "Use case 1, proof" added are at the end.
 | id | finding | fix | test or run | result |
 |---|---|---|---|---|
 | O1, L2, B2 | VEE drop on one long row; rails over their current limit; a "c" extraction cannot see it | rails on Metal1, Metal3, Metal5 with via stacks at most 2 um apart; blocks strap every 4 slices; rail bench on an "rc" row | tests/test_template.py holds every GDS and LEF to the rail bands and the stack pitch; benches/vee_sense.sp measures a tail's change per mV of VEE against stv_bias | template part passes in the .ci/run of the issue "Use case 1, first cells" (commit 20a5503, fresh clone: 80 tests passed, SIGNOFF OPEN with drc, lvs, pex, lef, original and rebuilt passing). The simulated sensitivity on the extracted stv_bias is 0.45 to 0.59 %/mV at tt and ss and up to 0.74 %/mV at ss -40 C (`make signoff` and `make cold` in the issue "Use case 1, bias", row vee_sensitivity), below the 1.3 %/mV that the 1 mV budget assumed. The strapped block and the rail bench come with stv_ser2 (pending: brief:stv_ser2, brief:rail-bench) |
-| O2, L4 | no cell drives a type I input | stv_buf_t1; pin types fixed in spec/electrical.toml; the composer refuses type II on CK, S, xor_mux B | pin types are read from the spec file by the LEF writer and the tests | pin types in place; stv_buf_t1 and the composer are not built (pending: brief:stv_buf_t1, brief:composer) |
+| O2, L4 | no cell drives a type I input | stv_buf_t1; pin types fixed in spec/electrical.toml; the composer refuses type II on CK, S, xor_mux B | pin types are read from the spec file by the LEF writer and the tests; tests/test_buf_t1_function.py drives a stv_latch's CK from a stv_mux2 output through stv_buf_t1 and directly | stv_buf_t1 is built with every view (schematic, layout, LEF, Liberty at tt, ss, ss_cold and ff_cold, Verilog, datasheet). Through the buffer the latch follows and holds both values (Q - Q_N 402 to 404 mV); driven directly, the latch follows D during the hold (-598 and -600 mV), as O2 predicts (schematic, tt, 1.50 V). The composer is not built (pending: brief:composer) |
 | L4 | R_SH = 0 breaks a latch | no _t1 latch | tests/test_netlists.py: no latch cell has a type I output, and its netlist has R_SH | passes in that .ci/run |
 | O3, L3 | benches by device name fail after extraction; an agreement deck compares extraction with itself; rppd body defaults to sub! | benches read named nets; agreement as a command bench; rppd body VEE | tests/test_netlists.py: every rppd body is VEE, and a case with the body on sub! is caught; benches/*_levels.sp read v(xdut.tail_d) and the like, no device | body check passes; the levels rows pass on extracted netlists in `make signoff` and `make cold` of the issue "Use case 1, bias"; the agreement bench comes later (pending: brief:agreement) |
 | B3, L3 | headroom budget at the wrong VBE; no cold corner | settled tail node >= 0.20 V; make cold at ss, wcs, 1.35 V, -40 C, with its own Liberty | `make cold` (signoff/stelvo_cold.toml), rows latch_tail_node and mux2_tail_node | `make cold` on commit 25eba5a (fresh clone): SIGNOFF PASS. Lowest settled tail node 253.2 mV at ss -40 C, 1.35 V (both cells), 314.3 mV at tt 1.35 V |
