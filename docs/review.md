@@ -73,3 +73,11 @@ signoff/pending).
 | stv_bias with the replica loop and npn arrays (docs/stv_bias.md) | signoff's drc, lvs, pex and lef; `make lvs-klayout`; the rows bias_tail, bias_startup_vbias and bias_startup_tail | all pass in .ci/run on a fresh clone of f5b1d4f and in `make cold` on f5b1d4f. The cell is 116.64 x 26.46 um (3086.3 um2, from 1066.9 um2) and draws 481 uA at tt, 1.50 V (from 206 uA) |
 | the levels benches settle from power-up | the rows latch_swing, latch_current, latch_tail_node and the mux2 rows at every corner; 30 mismatch samples a supply | every sample reaches its states. The old DC decks found no operating point in up to 18 of 30 samples at ff_cold and settled on a second, low-current state of the first stv_bias in one sample at ss_cold and ff_cold (signoff sim on 1c1c792's design) |
 | leakage in signoff's arcs check | stelvo*:arcs:*/*/leakage/cell in signoff/pending (tool) | signoff sums the fixture's stv_bias into each cell's leakage (1.947 mW against 1.230 mW at tt); the cell's own current stands in through the current rows and tests/test_liberty.py |
+
+## Use case 1, clock buffer
+
+| part | test or run | result |
+|---|---|---|
+| stv_buf_t1 under signoff | drc, lvs, pex, lef, original, logic, liberty, arcs and the rows buf_t1_swing, buf_t1_current, buf_t1_tail_node and buf_t1_delay_agreement | all pass in .ci/run on a fresh clone of 37dfcf5 and in `make cold` on 37dfcf5, leakage apart (the tool row of signoff/pending). Swing 397.2 to 406.0 mV and current 361.2 to 449.4 uA over tt, ss, ss_cold and ff_cold; agreement 8.6 to 14.5 % |
+| beside sg13g2_buf_1 | datasheet docs/datasheets/stv_buf_t1.md from the same runs | 254.02 um2 against 7.26 um2; at tt, 50 ps and 10 fF, 8.9 / 12.7 ps single-ended against 62.7 / 62.4 ps; differential 9.2 / 9.0 ps at 20 ps ramps; 401.6 uA from VCC at tt, 1.50 V |
+| a Liberty delay against a second simulation | tests/test_buf_t1_function.py: Y rising from A at 20 ps and 10 fF, a deck of its own on the netlists that the Liberty names | within 5 % (the extracted preview gave 6.08 ps against 6.17 ps) |
