@@ -20,14 +20,14 @@ ROOT = spec.ROOT
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                          trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-DEFAULT_CELLS = ("stv_latch", "stv_mux2", "stv_buf_t1")
-
 # The logic of each cell, in Liberty's words (architecture, section 3).
 FUNCTIONS = {
     "stv_latch": {"latch": {"enable": "!CK", "data_in": "D"}, "outputs": {"Q": "IQ", "Q_N": "IQN"}},
     "stv_mux2": {"latch": None, "outputs": {"Y": "(A & !S) | (B & S)", "Y_N": "!((A & !S) | (B & S))"}},
     "stv_buf_t1": {"latch": None, "outputs": {"Y": "A", "Y_N": "!A"}},
 }
+# The cells this module writes: those with an entry above.
+DEFAULT_CELLS = tuple(FUNCTIONS)
 
 
 class LibertyError(Exception):

@@ -19,7 +19,6 @@ TEMPLATES = pathlib.Path(__file__).parent / "templates"
 ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                          trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 DEFAULT_LIB = ROOT / "build" / "lib" / "stelvo_tt_1p50V_27C.lib"
-DEFAULT_CELLS = ("stv_latch", "stv_mux2", "stv_buf_t1")
 SPECIFY_SLEW_NS = 0.05
 SPECIFY_LOAD_PF = 0.01
 
@@ -28,6 +27,8 @@ BEHAVIOUR = {
     "stv_mux2": ["always @(a or b or s)", "  state = (s === 1'b0) ? a : (s === 1'b1) ? b : (a === b ? a : 1'bx);"],
     "stv_buf_t1": ["always @(a)", "  state = a;"],
 }
+# The cells this module writes: those with an entry above.
+DEFAULT_CELLS = tuple(BEHAVIOUR)
 
 
 class VerilogError(Exception):

@@ -28,7 +28,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from stelvo import spec
+from stelvo import liberty, spec, verilog
 from stelvo.char import CharError, cli, corners, decks, measure, plan, runner, setup_hold, signoff_keys, waves as wv
 
 ROOT = spec.ROOT
@@ -502,6 +502,7 @@ def test_signoff_keys_are_those_of_the_cells_file():
     configured = {cell["name"]: cell for cell in
                   tomllib.loads((ROOT / "signoff" / "stelvo.cells.toml").read_text())["cell"] if "legal" in cell}
     assert sorted(configured) == sorted(signoff_keys.LOGIC_CELLS) == sorted(cli.DEFAULT_CELLS)
+    assert sorted(cli.DEFAULT_CELLS) == sorted(liberty.DEFAULT_CELLS) == sorted(verilog.DEFAULT_CELLS)
     for name in signoff_keys.LOGIC_CELLS:
         assert signoff_keys.legal(data, name) == configured[name]["legal"], name
         assert signoff_keys.levels(data, name) == configured[name]["levels"], name

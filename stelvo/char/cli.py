@@ -20,7 +20,7 @@ from . import CharError, corners, decks, measure, plan, runner, setup_hold, wave
 OUT = spec.ROOT / "build" / "char"
 EXTRACTED = spec.ROOT / "build" / "extracted"
 SCHEMATIC = spec.ROOT / "build" / "netlist"
-DEFAULT_CELLS = ("stv_latch", "stv_mux2", "stv_buf_t1")
+DEFAULT_CELLS = tuple(plan.CELLS)
 
 
 def netlists(cell, extracted=EXTRACTED, schematic=SCHEMATIC):

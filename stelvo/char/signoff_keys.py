@@ -14,8 +14,9 @@ import pathlib
 import sys
 
 from .. import spec
+from . import plan
 
-LOGIC_CELLS = ("stv_latch", "stv_mux2", "stv_buf_t1")
+LOGIC_CELLS = tuple(plan.CELLS)
 OUTPUT_MARGIN = 0.25  # share of the swing between a settled output level and its bound
 
 
