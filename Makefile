@@ -2,15 +2,17 @@ SHELL := /bin/bash
 # Stelvo: `make` builds the library views; `make check` runs the tests and the sign-off.
 PYTHON ?= python3
 CELLS := stv_latch stv_mux2 stv_buf_t1 stv_bias
+# The abutment arrays of every slice (stelvo/arrays.py), listed as cells under signoff.
+ARRAYS := stv_abut stv_stack
 # The cells with logic, which have Liberty and Verilog (stv_bias has a bench instead).
 LOGIC_CELLS := stv_latch stv_mux2 stv_buf_t1
 CHAR_WORKERS ?= $(shell nproc)
 SIGNOFF_LOG := build/signoff/stelvo.out
 
-.PHONY: all python-packages netlists layout lef lef-commit extract char char-cold char-commit test signoff cold check \
+.PHONY: all python-packages netlists layout arrays lef lef-commit extract char char-cold char-commit test signoff cold check \
 	clean datasheets lvs-klayout port-directions FORCE
 
-all: python-packages netlists layout lef char
+all: python-packages netlists layout arrays lef char
 
 # Installs the packages of pyproject.toml that this Python lacks (pip, only the missing ones).
 python-packages:
@@ -20,7 +22,12 @@ netlists:
 	$(PYTHON) -m stelvo.netlists --out build/netlist $(CELLS)
 
 layout:
-	$(PYTHON) -m stelvo.generate --out build/gds $(CELLS)
+	$(PYTHON) -m stelvo.generate --out build/gds $(CELLS) $(ARRAYS)
+
+# The arrays' schematic netlists (from the slices' xschem netlists) in build/netlist and their LEF (from their GDS)
+# in build/arrays. Their LEF is not committed: it holds every rail pad of every slice.
+arrays: netlists layout
+	$(PYTHON) -m stelvo.arrays --gds build/gds --netlist build/netlist --lef build/arrays $(ARRAYS)
 
 # One cell's GDS, always remade: the faults of signoff/stelvo.toml rebuild only the cell that they patch.
 build/gds/%.gds: FORCE
@@ -31,11 +38,11 @@ FORCE:
 lef: layout
 	$(PYTHON) -m stelvo.lef --gds build/gds --out build/lef $(CELLS)
 
-# Copies the rebuilt LEF over the committed views; signoff's rebuilt check compares the two.
+# Copies the slices' rebuilt LEF over the committed views; signoff's rebuilt check compares the two.
 lef-commit: lef
-	cp build/lef/*.lef lef/
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 
-extract: netlists layout
+extract: netlists layout arrays
 	signoff extract signoff/stelvo.toml
 
 # Characterises the extracted netlists (make extract) at tt and ss and writes build/lib and build/verilog;

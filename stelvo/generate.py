@@ -12,7 +12,10 @@ import klayout.db as db
 from stelvo import template as slice_template
 from stelvo.layout import draw
 
-CELLS = ("stv_bias", "stv_latch", "stv_mux2", "stv_buf_t1")
+SLICES = ("stv_bias", "stv_latch", "stv_mux2", "stv_buf_t1")
+# The abutment arrays (stelvo/arrays.py), a whole number of slice rows tall.
+ARRAYS = ("stv_abut", "stv_stack")
+CELLS = SLICES + ARRAYS
 DBU = 0.001
 
 
@@ -29,20 +32,22 @@ def new_layout():
 
 def boundary_box(cell):
     layout = cell.layout()
-    shapes = db.Region(cell.begin_shapes_rec(draw.layer(layout, "prBoundary")))
+    # The cell's own boundary: an array holds its slices' boundaries too.
+    shapes = db.Region(cell.shapes(draw.layer(layout, "prBoundary")))
     if shapes.count() != 1:
         raise GenerateError(f"{cell.name}: expected one prBoundary box, found {shapes.count()}")
     return shapes.bbox().to_dtype(layout.dbu)
 
 
-def check_cell(cell, template):
-    """The boundary starts at the origin, its height is the template's, its width on the pitch, and no
-    shape of any layer leaves it."""
+def check_cell(cell, template, rows=1):
+    """The boundary starts at the origin, its height is `rows` times the template's, its width on the pitch,
+    and no shape of any layer leaves it."""
     box = boundary_box(cell)
     if abs(box.left) > 1e-9 or abs(box.bottom) > 1e-9:
         raise GenerateError(f"{cell.name}: boundary starts at ({box.left}, {box.bottom}), not the origin")
-    if abs(box.height() - template.height) > 1e-9:
-        raise GenerateError(f"{cell.name}: height {box.height():.3f} um, the template says {template.height} um")
+    if abs(box.height() - rows * template.height) > 1e-6:
+        raise GenerateError(f"{cell.name}: height {box.height():.3f} um, the template says "
+                            f"{rows} x {template.height} um")
     if not template.legal_width(box.width()):
         raise GenerateError(f"{cell.name}: width {box.width():.3f} um is off the {template.width_pitch} um pitch")
     drawn = cell.dbbox()
@@ -53,15 +58,18 @@ def check_cell(cell, template):
 def build(name, layout):
     if name not in CELLS:
         raise GenerateError(f"unknown cell {name!r}; this generator knows {', '.join(CELLS)}")
-    module = importlib.import_module(f"stelvo.cells.{name}")
-    return module.build(layout)
+    return cell_module(name).build(layout)
+
+
+def cell_module(name):
+    return importlib.import_module(f"stelvo.cells.{name}")
 
 
 def write(name, out_dir):
     template = slice_template.load()
     layout = new_layout()
     cell = build(name, layout)
-    check_cell(cell, template)
+    check_cell(cell, template, getattr(cell_module(name), "ROWS", 1))
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{name}.gds"

@@ -37,6 +37,7 @@ REQUIRED = {
     "template.pin_layer": str, "template.pin_width_um": NUMBER, "template.pin_height_um": NUMBER,
     "template.pin_track_first_um": NUMBER, "template.pin_track_pitch_um": NUMBER,
     "template.obs_layers": list, "template.rail_pad_layer": str, "template.rail_pad_pitch_um": NUMBER,
+    "template.edge_clearance_um": dict,
 }
 
 CELL_REQUIRED = {

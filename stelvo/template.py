@@ -10,6 +10,7 @@ from stelvo import spec
 # GDS layer and datatype of the kit's layers (the kit's sg13g2.lyp).
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "nBuLay": (32, 0), "SalBlock": (28, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
@@ -43,6 +44,7 @@ class Template:
     obs_layers: tuple
     rail_pad_layer: str
     rail_pad_pitch: float
+    edge_clearance: dict
 
     def vee_band(self):
         """(y0, y1) of the VEE rail."""
@@ -98,5 +100,18 @@ def load(path=spec.DEFAULT_PATH):
         pin_width=t["pin_width_um"], pin_height=t["pin_height_um"],
         pin_track_first=t["pin_track_first_um"], pin_track_pitch=t["pin_track_pitch_um"],
         obs_layers=tuple(t["obs_layers"]), rail_pad_layer=t["rail_pad_layer"],
-        rail_pad_pitch=t["rail_pad_pitch_um"],
+        rail_pad_pitch=t["rail_pad_pitch_um"], edge_clearance=edge_clearance(t["edge_clearance_um"]),
     )
+
+
+def edge_clearance(table):
+    """{layer: um} from the spec's table; a layer the template can't name or a value that is no positive number
+    is an error."""
+    result = {}
+    for layer, value in table.items():
+        if layer not in LAYERS:
+            raise spec.SpecError(f"template.edge_clearance_um names {layer!r}, which is no layer of the template")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise spec.SpecError(f"template.edge_clearance_um.{layer} has a garbled value {value!r}")
+        result[layer] = float(value)
+    return result

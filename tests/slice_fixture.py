@@ -4,7 +4,10 @@ It holds the frame only (rails, via stacks, VBIAS, a p+ strip, pins, labels, bou
 keyword moves one number so that a test can step just past a limit. The pin keywords (pin_shift, pin_lift,
 pin_size) move pin D only. ports_on_tracks names the port on each track from the left, with None for an empty
 track. missing_via is (net, via, x), and an x of None leaves the via out of every stack of that rail. tap_gap
-(x0, x1) cuts a gap out of the p+ strip, and pad_width sets the width of every Metal4 rail pad.
+(x0, x1) cuts a gap out of the p+ strip, and pad_width sets the width of every Metal4 rail pad. edge_shape
+(layer, edge, distance) adds a 1.00 um tall box of that layer at that distance from the "top" or "bottom" edge,
+and rail_lift lifts the VEE rail of one rail layer off the bottom edge by that many um. side_shape (layer, side,
+distance) adds a 1.00 um wide box at that distance from the "left" or "right" side, in y 8 to 10.
 """
 import klayout.db as db
 
@@ -36,7 +39,8 @@ def draw_stack(cell, layout, x, y0, y1, skip=(), pad_width=0.30):
 def build(path, width=9.60, rail_top=None, metal3_rail_right=None, vbias_width=None, stack_xs=None,
           pin_shift=0.0, outside=False, extra_metal3_y=None, stray_metal4=False, name="stv_latch",
           boundary_height=None, tap_left=0.30, tap_right=0.30, pin_size=None, pin_lift=0.0,
-          ports_on_tracks=None, missing_via=None, stray_top_cell=None, tap_gap=None, pad_width=0.30):
+          ports_on_tracks=None, missing_via=None, stray_top_cell=None, tap_gap=None, pad_width=0.30,
+          edge_shape=None, rail_lift=None, side_shape=None):
     tpl = template.load()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -47,7 +51,10 @@ def build(path, width=9.60, rail_top=None, metal3_rail_right=None, vbias_width=N
         for layer in tpl.rail_layers:
             top = y1 if rail_top is None or net == "VCC" or layer != "Metal1" else rail_top
             right = width if metal3_rail_right is None or layer != "Metal3" else metal3_rail_right
-            rect(cell, layout, layer, 0, y0, right, top)
+            bottom = y0
+            if rail_lift is not None and net == "VEE" and layer == rail_lift[0]:
+                bottom = y0 + rail_lift[1]
+            rect(cell, layout, layer, 0, bottom, right, top)
         rect(cell, layout, "Metal5.pin", 0, y0, width, y1)
         label(cell, layout, "Metal5.text", net, width / 2, (y0 + y1) / 2)
         for x in (stack_xs if stack_xs is not None else tpl.rail_pad_xs(width)):
@@ -64,7 +71,7 @@ def build(path, width=9.60, rail_top=None, metal3_rail_right=None, vbias_width=N
     else:
         rect(cell, layout, "Activ", tap_left, 0.60, tap_gap[0], 1.40)
         rect(cell, layout, "Activ", tap_gap[1], 0.60, width - tap_right, 1.40)
-    rect(cell, layout, "pSD", 0.10, 0.40, width - 0.10, 1.60)
+    rect(cell, layout, "pSD", 0.16, 0.40, width - 0.16, 1.60)
     for track, port in enumerate(ports_on_tracks or PORTS_ON_TRACKS):
         if port is None:
             continue
@@ -85,6 +92,14 @@ def build(path, width=9.60, rail_top=None, metal3_rail_right=None, vbias_width=N
         rect(cell, layout, "Metal3", 1.0, extra_metal3_y, 2.0, extra_metal3_y + 0.2)
     if stray_metal4:
         rect(cell, layout, "Metal4", 1.0, 6.0, 1.3, 6.6)
+    if edge_shape is not None:
+        layer, edge, distance = edge_shape
+        y0 = distance if edge == "bottom" else height - distance - 1.00
+        rect(cell, layout, layer, 2.00, y0, 6.00, y0 + 1.00)
+    if side_shape is not None:
+        layer, side, distance = side_shape
+        x0 = distance if side == "left" else width - distance - 1.00
+        rect(cell, layout, layer, x0, 8.00, x0 + 1.00, 10.00)
     if stray_top_cell is not None:
         stray = layout.create_cell(stray_top_cell)
         rect(stray, layout, "prBoundary", 0, 0, tpl.width_pitch, height)

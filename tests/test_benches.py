@@ -158,7 +158,7 @@ def level_params():
 
 
 @pytest.mark.parametrize("bench", ["bias_ref", "latch_levels", "mux2_levels", "buf_t1_levels", "mux2_chain",
-                                   "bias_startup", "vee_sense"])
+                                   "bias_startup", "vee_sense", "abut_current", "stack_current"])
 def test_deck_params_are_the_spec(bench):
     params = deck_params(BENCHES / f"{bench}.sp")
     levels = {k: v for k, v in params.items() if k.endswith("_below")}

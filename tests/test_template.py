@@ -1,7 +1,7 @@
 """The template test: the slice numbers hold on a drawn frame, and a case just past each number fails.
 
-It also holds every GDS in build/gds and every LEF in lef/ to the template when they exist; `make check`
-builds them first.
+It also holds every slice's GDS in build/gds and every LEF in lef/ to the template; `make check` builds them
+first.
 """
 import glob
 import pathlib
@@ -9,7 +9,7 @@ import pathlib
 import klayout.db as db
 import pytest
 
-from stelvo import lef, template_check
+from stelvo import arrays, lef, spec, template, template_check
 from tests import slice_fixture
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -72,6 +72,46 @@ def test_just_past_each_number_fails(tmp_path, changes, words):
 ])
 def test_just_inside_each_number_passes(tmp_path, changes):
     assert problems_of(tmp_path, **changes) == []
+
+
+@pytest.mark.parametrize("edge", ["top", "bottom"])
+@pytest.mark.parametrize("layer, clearance", [("nBuLay", 0.75), ("NWell", 0.31), ("TopMetal1", 0.82)])
+def test_edge_clearance_of_rows_sharing_a_rail(tmp_path, edge, layer, clearance):
+    short = round(clearance - 0.01, 3)
+    problems = problems_of(tmp_path, edge_shape=(layer, edge, short))
+    assert any(f"{layer} comes {short:.3f} um from the {edge} edge" in p for p in problems), problems
+    assert problems_of(tmp_path, edge_shape=(layer, edge, clearance)) == []
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("layer, clearance", [("SalBlock", 0.21), ("nBuLay", 0.75), ("Metal1", 0.09)])
+def test_side_clearance_of_abutting_slices(tmp_path, side, layer, clearance):
+    short = round(clearance - 0.01, 3)
+    problems = problems_of(tmp_path, side_shape=(layer, side, short))
+    assert any(f"{layer} comes {short:.3f} um from the {side} side" in p for p in problems), problems
+    assert problems_of(tmp_path, side_shape=(layer, side, clearance)) == []
+
+
+def test_metal3_at_a_side_outside_the_rails_and_vbias_fails(tmp_path):
+    problems = problems_of(tmp_path, side_shape=("Metal3", "left", 0.0))
+    assert any("Metal3 comes 0.000 um from the left side at y 8.000..10.000" in p for p in problems), problems
+
+
+def test_rail_layer_lifted_off_the_edge_fails(tmp_path):
+    problems = problems_of(tmp_path, rail_lift=("Metal5", 0.01))
+    assert any("Metal5 rail does not cover the 0.105 um next to the bottom edge" in p for p in problems), problems
+
+
+@pytest.mark.parametrize("table, words", [
+    ({"nokit_layer": 0.5}, "names 'nokit_layer'"),
+    ({"nBuLay": -0.75}, "garbled value -0.75"),
+    ({"nBuLay": 0}, "garbled value 0"),
+    ({"nBuLay": True}, "garbled value True"),
+    ({"nBuLay": "0.75"}, "garbled value '0.75'"),
+])
+def test_garbled_edge_clearance_table_fails(table, words):
+    with pytest.raises(spec.SpecError, match=words):
+        template.edge_clearance(table)
 
 
 def test_stack_pitch_limit(tmp_path):
@@ -226,6 +266,9 @@ def test_built_views_hold_the_template():
         pytest.fail("no GDS in build/gds: run `make layout` first")
     problems = []
     for gds in gds_files:
+        # The abutment arrays are no slices: signoff's drc, lvs and lef judge them as cells.
+        if pathlib.Path(gds).stem in arrays.ARRAYS:
+            continue
         problems += template_check.check_gds(gds)
     for path in lef_files:
         name = pathlib.Path(path).stem

@@ -51,8 +51,9 @@ NWELL_ENCLOSURE = 0.31   # NW.c
 NWELL_N_CLEAR = 0.35     # NW.d: NWell to N+ Activ 0.31
 MOL_GAP = 0.96           # MSU1's Activ top to MOL's: MOL's gate bar below it, 0.18 over MSU1's poly
 MP3_Y = 14.90            # over MRA/MRB, clear of any TRANS
-NTAP_Y = 24.90           # ntap1 Activ under the VCC rail
-NWELL_TOP = 26.14        # 0.32 inside the box: NW.b holds against a slice mirrored above
+NTAP_Y = 24.47           # ntap1 Activ under the VCC rail; its PCell's nBuLay reaches 1.24 above this
+NWELL_TOP = 25.71        # 0.75 inside the box, with the ntap1's nBuLay: half of NBL.b (1.50) against a slice
+#                          mirrored above (docs/template.md, rows that share a rail)
 MRA_Y = 9.30             # MRA/MRB Activ: npnG2.d 1.21 over QR's TRANS
 MRC_Y = 13.40
 R_Y = 2.70               # bottom of every rppd body
@@ -64,7 +65,7 @@ OUTER_BAR = (0.72, 1.14)     # lower OTA row: its outer gates and the upper row'
 TOP_BAR = (0.40, 0.82)       # upper OTA row: its outer gates, clear of the middle gates' poly ends
 
 # columns (x)
-R_X = 0.40               # first rppd body; its EXTBlock 0.2 inside the box
+R_X = 0.41               # first rppd body; its SalBlock 0.21 inside the box, half of Sal.b
 R_PITCH = 1.20           # strips of one resistor: Metal1 heads 0.24 apart, SalBlocks overlap and merge
 R_PITCH_APART = 1.40     # between two resistors (strips of unequal length): Sal.d 0.20 to the other's head
 NWELL_X = 14.56          # OTA column NWell, 0.56 from the reference resistors' EXTBlock; sets TAPN to 80.6 um,

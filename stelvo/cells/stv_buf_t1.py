@@ -18,6 +18,7 @@ REACH = draw.VIA_SIZE / 2 + draw.VIA_ENDCAP
 PSD_SIDE = 0.18         # an rppd's pSD beside its body
 PSD_TO_NACTIV = 0.18    # pSD.d: a load's pSD to the tail's Activ
 EXTB_TO_PSD = 0.31      # EXTB.c: a load's EXTBlock to the ring's pSD
+SAL_EDGE = 0.21         # a load's SalBlock this far inside the box: Sal.b (0.42) holds across an abutment
 VCC_EDGE = 0.40         # the loads' VCC verticals this far inside the box
 RISER_WIDTH = 0.40      # Metal3 of the tail and of the VCC verticals: 0.8 mA allowed for a 0.4 mA tail
 
@@ -44,14 +45,14 @@ def plan(template, devices):
     load = devices["r_load"]
     tail = core.nmos_geometry(devices["tail_nmos"])["width"]
     column = 2 * (core.EDGE_MARGIN + core.RING_PSD + core.RING_OUTER[2])
-    side = core.EDGE_PSD + core.RPPD_SIDE + load["w_um"] + PSD_SIDE + PSD_TO_NACTIV
+    side = SAL_EDGE + core.RPPD_SIDE + load["w_um"] + PSD_SIDE + PSD_TO_NACTIV
     need = max(column, tail + 2 * side)
     width = round(-(-round(need / template.width_pitch, 6) // 1) * template.width_pitch, 3)
 
     centre = round(width / 2, 3)
     pitch_y = core.RING_OUTER[3] - core.RING_OUTER[1] - core.RING_WIDTH
     cy = (core.ROW_A_Y, round(core.ROW_A_Y + pitch_y, 3))
-    edge = core.EDGE_PSD + core.RPPD_SIDE
+    edge = SAL_EDGE + core.RPPD_SIDE
     load_x = (round(edge, 3), round(width - edge - load["w_um"], 3))
     # The loads overlap the rings' pSD in x, so their EXTBlock ends below it.
     ring_psd = cy[0] + core.RING_OUTER[1] - core.RING_PSD

@@ -21,6 +21,12 @@ project; the project's review table is docs/review.md.
 
 Everything else of the plan stands in signoff/pending with its reason.
 
+Two array cells, stv_abut and stv_stack, are test structures rather than library cells. They place every
+slice as a block would (side by side either way round, and in rows that share VCC and VEE), so that signoff's
+drc and lvs judge every junction (docs/template.md, edges and sides). Both grow with the spec file's list of
+cells. Block generators join cells through stelvo/composer.py, which refuses a net of unequal pin types
+(docs/composer.md).
+
 ## Tools
 
 - `signoff`, the project's sign-off command (on the machine's PATH). Only a run whose last line is
@@ -48,7 +54,8 @@ Other targets:
 |---|---|
 | `make python-packages` | installs the packages of pyproject.toml that are missing |
 | `make netlists` | build/netlist/CELL.spice and CELL.lvs.spice from xschem |
-| `make layout`, `make build/gds/CELL.gds` | the GDS of every cell, or of one |
+| `make layout`, `make build/gds/CELL.gds` | the GDS of every cell and array, or of one |
+| `make arrays` | the arrays' schematic netlists in build/netlist and their LEF in build/arrays (not committed) |
 | `make lef`, `make lef-commit` | build/lef; the second copies it over lef/ |
 | `make extract` | build/extracted/CELL.spice (`signoff extract`) |
 | `make char`, `make char-cold` | Liberty and Verilog from the extracted netlists at tt and ss; the Liberty alone at ss_cold and ff_cold |
@@ -70,11 +77,13 @@ empty HOME.
 ## Layout of the repository
 
 - spec/electrical.toml: every number of the electrical specification and the slice template.
-- stelvo/: spec reader, template and its checks, layout generators (one per cell), LEF writer, netlist export,
+- stelvo/: spec reader, template and its checks, layout generators (one per cell and array), the arrays'
+  netlist and LEF writer (stelvo/arrays.py), the block composer (stelvo/composer.py), LEF writer, netlist export,
   a small bench runner (stelvo/benchrun.py), the datasheet writer, the KLayout LVS verdict
   (stelvo/lvs_klayout.py), the port-direction check (stelvo/port_directions.py) and the Python package set-up.
 - benches/: the signoff benches (plain ngspice decks that print `name = value`): bias_ref, latch_levels,
-  mux2_levels, mux2_chain, bias_startup, vee_sense. benches/dev/ holds the design decks of stv_bias. The
+  mux2_levels, buf_t1_levels, mux2_chain, bias_startup, vee_sense, and abut_current and stack_current, the
+  arrays' VCC current with every input held. benches/dev/ holds the design decks of stv_bias. The
   agreement benches latch_agreement and mux2_agreement are command benches (stelvo/agreement.py): they run the
   extracted netlist and the xschem netlist, its subcircuit renamed, side by side in one transient, and print
   the largest difference of their differential delays. `python3 -m stelvo.agreement CELL --corner tt` runs one
@@ -86,7 +95,7 @@ empty HOME.
   stelvo/liberty.py and stelvo/verilog.py from stelvo/char's results (`make char-commit`).
 - tests/: pytest; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults (patches
   that signoff's faults check and the tests apply to a copy).
-- docs/: template, review table, datasheets, the stv_bias design note.
+- docs/: template, review table, datasheets, the stv_bias design note, the composer.
 - signoff/stelvo.cells.toml: the cells, benches and project rows that both configurations share.
 
 ## Release

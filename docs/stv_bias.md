@@ -187,7 +187,10 @@ Drawn: 116.64 x 26.46 um, 3086.3 um2 (the first design: 40.32 x 26.46 um, 1066.9
 - RL2 (four strips) and RL1 (three strips), ending next to QR and MLS.
 The ntap1 strip TAPN under the VCC rail is 80.6 um long ([devices.bias] ntap). The kit's KLayout deck compares
 its perimeter exactly, and xschem writes it to four digits, so its length is kept to a value that prints
-exactly.
+exactly. Its PCell draws nBuLay 0.24 um around the Activ, and the strip sits low enough that the nBuLay and the
+NWell stop 0.75 um below the top edge: a stv_bias mirrored above, in a row that shares VCC, then keeps NBL.b
+(1.50 um). Until the issue "Use case 1, abutment" they stopped 0.32 um below it, and two such rows failed
+NBL.b. The first rppd strip's SalBlock keeps 0.21 um from the left side, half of Sal.b (docs/template.md).
 
 On the extracted netlist, with the project's benches (stelvo/benchrun.py, `python3 -m stelvo.benchrun
 benches/bias_startup.sp --netlist build/extracted/stv_bias.spice --corner tt ss ss_cold --vdd 1.35 1.5 1.65`

@@ -1,9 +1,9 @@
 # The Stelvo slice template
 
 Every Stelvo cell is a slice of one height. The numbers below come from spec/electrical.toml (section
-`[template]`) through stelvo/template.py. tests/test_template.py holds every GDS in build/gds and every LEF in
-lef/ to them (stelvo/template_check.py), and steps just past each number in a drawn frame to show that the check
-fails there.
+`[template]`) through stelvo/template.py. tests/test_template.py holds every slice's GDS in build/gds and every
+LEF in lef/ to them (stelvo/template_check.py), and steps just past each number in a drawn frame to show that
+the check fails there.
 
 ## Box
 
@@ -32,6 +32,34 @@ fails there.
 - A ptap1 strip (Activ with pSD) under the VEE rail over the full width, within 0.48 um of each side.
 - Every N+ Activ within 20 um of a substrate tie (LU.b); each npn13G2 substrate ring tied to VEE in Metal1.
   The kit's DRC deck checks these; the template test does not.
+
+## Edges and sides
+
+A slice meets other slices at all four sides. Side by side, any slice can abut any other, as drawn or
+mirrored left to right. In rows that share a rail, the row above or below is mirrored top to bottom, so a
+slice's VCC edge meets another slice's VCC edge and its VEE edge another VEE edge. Neither neighbour is known
+when a slice is drawn, so every layer with a spacing rule in the kit's DRC deck keeps half that rule from all
+four sides. spec/electrical.toml lists the layers and their clearances (`[template.edge_clearance_um]`), for
+example:
+
+| layer | clearance (um) | kit rule |
+|---|---|---|
+| nBuLay | 0.75 | NBL.b 1.50 |
+| NWell | 0.31 | NW.b 0.62 |
+| SalBlock | 0.21 | Sal.b 0.42 |
+| pSD | 0.155 | pSD.b 0.31 |
+| Metal2, Metal4 | 0.105 | M2.b, M4.b 0.21 |
+
+The shapes that every slice draws alike are the exception. The rail metals (Metal1, Metal3, Metal5) cover the
+top and bottom edges over the full width, and at the sides the rail bands and the VBIAS band reach the box.
+These merge with the neighbour's.
+
+The rule covers spacings within one layer. Rules between two layers and the merged shapes are judged by the
+kit's DRC deck on the abutment arrays, which signoff lists as cells: stv_abut holds every ordered pair of
+slices side by side, as drawn and with the right-hand slice mirrored, and stv_stack three rows of every slice
+sharing VCC and VEE, the middle row mirrored and in reverse order (stelvo/arrays.py). Two planted faults in
+signoff/stelvo.toml check that those arrays catch an ntap1 nBuLay 0.32 um from the VCC edge and a SalBlock
+0.16 um from a side.
 
 ## Signal pins
 
