@@ -10,12 +10,10 @@ percentage of the sum.
 """
 import argparse
 import math
-import os
-import pathlib
 import re
 import sys
 
-from stelvo import arrays, spec
+from stelvo import arrays, lef, runlog, spec
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 CURRENT = re.compile(r"^\s*current_ua\s*=(.*)$", re.MULTILINE)
@@ -49,15 +47,6 @@ def figures(text, placements, data):
     return {"nominal_ua": nominal, "current_pct": 100.0 * current / nominal}
 
 
-def read_log(path):
-    try:
-        return pathlib.Path(path).read_bytes().decode(errors="replace")
-    except FileNotFoundError:
-        raise CurrentError(f"no run log {path}") from None
-    except OSError as error:
-        raise CurrentError(f"cannot read the run log {path}: {error.strerror}") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m stelvo.array_current", description=__doc__.splitlines()[0])
     parser.add_argument("array", help=f"one of {', '.join(arrays.ARRAYS)}")
@@ -65,20 +54,14 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of the slices' GDS, for their widths")
     args = parser.parse_args(argv)
     try:
-        log = args.log
-        if log is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise CurrentError("SIGNOFF_DIR is not set; give the run log with --log")
-            log = pathlib.Path(folder) / "run.log"
+        text = runlog.read(runlog.path_of(args.log))
         data = spec.load()
         placements = arrays.placements_of(args.array, data, arrays.slice_widths(data, args.gds))
-        found = figures(read_log(log), placements, data)
-    except (CurrentError, arrays.ArrayError, spec.SpecError) as error:
+        found = figures(text, placements, data)
+    except (CurrentError, runlog.RunLogError, arrays.ArrayError, lef.LefError, spec.SpecError) as error:
         print(f"array_current: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.10e}")
+    runlog.print_figures(found)
     return 0
 
 

@@ -167,18 +167,10 @@ def build(layout, name, place, rows):
 # --- a GDS read back --------------------------------------------------------------------------------------------
 
 def read_cell(gds_path, name):
-    """The layout and the named cell of a GDS."""
-    gds_path = pathlib.Path(gds_path)
-    if not gds_path.exists():
-        raise ArrayError(f"{name}: missing GDS {gds_path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise ArrayError(f"{gds_path}: unreadable GDS: {error}") from None
-    top = layout.cell(name)
-    if top is None:
-        raise ArrayError(f"{gds_path}: no cell named {name}")
+    """The layout and top cell of a GDS, which must be the named cell."""
+    layout, top = template_check.read_gds(gds_path)
+    if top.name != name:
+        raise ArrayError(f"{gds_path}: top cell {top.name}, want {name}")
     return layout, top
 
 

@@ -8,10 +8,10 @@ swing_least_mv, swing_greatest_mv, current_least_ua and current_greatest_ua, pri
 """
 import argparse
 import math
-import os
-import pathlib
 import re
 import sys
+
+from stelvo import runlog
 
 FIGURES = {"swing_mv": ("swing_least_mv", "swing_greatest_mv"),
            "current_ua": ("current_least_ua", "current_greatest_ua")}
@@ -51,15 +51,6 @@ def extremes(text, states):
     return found
 
 
-def read_log(path):
-    try:
-        return pathlib.Path(path).read_bytes().decode(errors="replace")
-    except FileNotFoundError:
-        raise ExtremesError(f"no run log {path}") from None
-    except OSError as error:
-        raise ExtremesError(f"cannot read the run log {path}: {error.strerror}") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m stelvo.levels_extremes", description=__doc__.splitlines()[0])
     parser.add_argument("states", type=int, help="the number of states that the bench prints")
@@ -68,18 +59,11 @@ def main(argv=None):
     try:
         if args.states < 1:
             raise ExtremesError(f"a bench has at least one state, not {args.states}")
-        log = args.log
-        if log is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise ExtremesError("SIGNOFF_DIR is not set; give the run log with --log")
-            log = pathlib.Path(folder) / "run.log"
-        found = extremes(read_log(log), args.states)
-    except ExtremesError as error:
+        found = extremes(runlog.read(runlog.path_of(args.log)), args.states)
+    except (ExtremesError, runlog.RunLogError) as error:
         print(f"levels_extremes: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.10e}")
+    runlog.print_figures(found)
     return 0
 
 

@@ -122,51 +122,50 @@ def check_substrate_strip(layout, cell, tpl, width):
     return []
 
 
-def check_edge_clearance(layout, cell, tpl, width, height):
-    """Each layer of the table keeps its clearance from the top and bottom edges, so that a row mirrored above
-    or below meets it at no less than the layer's spacing rule; a rail layer instead covers the edge strip over
-    the full width."""
+def edge_strip(edge, clearance, width, height):
+    """(x0, y0, x1, y1) of the band of this depth along one edge of the box."""
+    return {"bottom": (0, 0, width, clearance), "top": (0, height - clearance, width, height),
+            "left": (0, 0, clearance, height), "right": (width - clearance, 0, width, height)}[edge]
+
+
+def distance_from(edge, box, width, height):
+    return {"bottom": box.bottom, "top": height - box.top, "left": box.left, "right": width - box.right}[edge]
+
+
+def shared_bands(tpl, width, dbu):
+    """{layer: Region} of what every slice draws alike up to its sides: the rails, and VBIAS."""
+    rails = (band_box(0, tpl.vee_band()[0], width, tpl.vee_band()[1], dbu)
+             + band_box(0, tpl.vcc_band()[0], width, tpl.vcc_band()[1], dbu))
+    shared = {layer: rails.dup() for layer in tpl.rail_layers}
+    shared.setdefault(tpl.vbias_layer, db.Region())
+    shared[tpl.vbias_layer] += band_box(0, tpl.vbias_band()[0], width, tpl.vbias_band()[1], dbu)
+    return shared
+
+
+def check_clearance(layout, cell, tpl, width, height):
+    """Each layer of the table keeps its clearance from all four edges, so that a neighbour abutting there, or a
+    row mirrored above or below, meets it at no less than the layer's spacing rule. What every slice draws alike
+    is the exception: a rail layer covers the top and bottom strips over the full width, and the rails and VBIAS
+    reach both sides."""
     problems = []
     dbu = layout.dbu
+    shared = shared_bands(tpl, width, dbu)
     for layer, clearance in tpl.edge_clearance.items():
         region = lef.layer_region(layout, cell, layer)
-        for edge, (y0, y1) in (("bottom", (0.0, clearance)), ("top", (height - clearance, height))):
-            strip = band_box(0, y0, width, y1, dbu)
+        for edge in ("bottom", "top", "left", "right"):
+            strip = band_box(*edge_strip(edge, clearance, width, height), dbu)
             inside = region & strip
-            if layer in tpl.rail_layers:
+            if edge in ("bottom", "top") and layer in tpl.rail_layers:
                 if not (strip - inside).is_empty():
                     problems.append(f"{layer} rail does not cover the {clearance} um next to the {edge} edge "
                                     f"over the full width")
                 continue
+            inside -= shared.get(layer, db.Region())
             if inside.is_empty():
                 continue
             box = inside.bbox().to_dtype(dbu)
-            distance = box.bottom if edge == "bottom" else height - box.top
-            problems.append(f"{layer} comes {distance:.3f} um from the {edge} edge at x {box.left:.3f}..{box.right:.3f}; "
-                            f"a row sharing that rail needs at least {clearance} um")
-    return problems
-
-
-def check_side_clearance(layout, cell, tpl, width, height):
-    """Each layer of the table keeps its clearance from the left and right sides, as for the top and bottom
-    edges, so that any slice can abut any other either way round. The rails and VBIAS are the exception: every
-    slice draws them at the same height up to both sides, and they merge."""
-    problems = []
-    dbu = layout.dbu
-    shared = {layer: band_box(0, tpl.vee_band()[0], width, tpl.vee_band()[1], dbu)
-              + band_box(0, tpl.vcc_band()[0], width, tpl.vcc_band()[1], dbu) for layer in tpl.rail_layers}
-    shared.setdefault(tpl.vbias_layer, db.Region())
-    shared[tpl.vbias_layer] += band_box(0, tpl.vbias_band()[0], width, tpl.vbias_band()[1], dbu)
-    for layer, clearance in tpl.edge_clearance.items():
-        region = lef.layer_region(layout, cell, layer) - shared.get(layer, db.Region())
-        for side, (x0, x1) in (("left", (0.0, clearance)), ("right", (width - clearance, width))):
-            inside = region & band_box(x0, 0, x1, height, dbu)
-            if inside.is_empty():
-                continue
-            box = inside.bbox().to_dtype(dbu)
-            distance = box.left if side == "left" else width - box.right
-            problems.append(f"{layer} comes {distance:.3f} um from the {side} side at y {box.bottom:.3f}..{box.top:.3f}; "
-                            f"a slice abutting there needs at least {clearance} um")
+            problems.append(f"{layer} comes {distance_from(edge, box, width, height):.3f} um from the {edge} edge at "
+                            f"{box}; a neighbour there needs at least {clearance} um")
     return problems
 
 
@@ -286,8 +285,7 @@ def check_gds(path, data=None):
     problems += check_rails(layout, cell, tpl, width)
     problems += check_vbias(layout, cell, tpl, width)
     problems += check_substrate_strip(layout, cell, tpl, width)
-    problems += check_edge_clearance(layout, cell, tpl, width, height)
-    problems += check_side_clearance(layout, cell, tpl, width, height)
+    problems += check_clearance(layout, cell, tpl, width, height)
     problems += check_pins(layout, cell, tpl, cell_spec)
     problems += check_metal4(layout, cell, tpl, width)
     return [f"{pathlib.Path(path).name}: {p}" for p in problems]

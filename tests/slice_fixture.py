@@ -5,9 +5,9 @@ keyword moves one number so that a test can step just past a limit. The pin keyw
 pin_size) move pin D only. ports_on_tracks names the port on each track from the left, with None for an empty
 track. missing_via is (net, via, x), and an x of None leaves the via out of every stack of that rail. tap_gap
 (x0, x1) cuts a gap out of the p+ strip, and pad_width sets the width of every Metal4 rail pad. edge_shape
-(layer, edge, distance) adds a 1.00 um tall box of that layer at that distance from the "top" or "bottom" edge,
-and rail_lift lifts the VEE rail of one rail layer off the bottom edge by that many um. side_shape (layer, side,
-distance) adds a 1.00 um wide box at that distance from the "left" or "right" side, in y 8 to 10.
+(layer, edge, distance) adds a 1.00 um box of that layer at that distance from the "top" or "bottom" edge (in x
+2 to 6) or the "left" or "right" one (in y 8 to 10), and rail_lift lifts the VEE rail of one rail layer off the
+bottom edge by that many um.
 """
 import klayout.db as db
 
@@ -40,7 +40,7 @@ def build(path, width=9.60, rail_top=None, metal3_rail_right=None, vbias_width=N
           pin_shift=0.0, outside=False, extra_metal3_y=None, stray_metal4=False, name="stv_latch",
           boundary_height=None, tap_left=0.30, tap_right=0.30, pin_size=None, pin_lift=0.0,
           ports_on_tracks=None, missing_via=None, stray_top_cell=None, tap_gap=None, pad_width=0.30,
-          edge_shape=None, rail_lift=None, side_shape=None):
+          edge_shape=None, rail_lift=None):
     tpl = template.load()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -94,12 +94,12 @@ def build(path, width=9.60, rail_top=None, metal3_rail_right=None, vbias_width=N
         rect(cell, layout, "Metal4", 1.0, 6.0, 1.3, 6.6)
     if edge_shape is not None:
         layer, edge, distance = edge_shape
-        y0 = distance if edge == "bottom" else height - distance - 1.00
-        rect(cell, layout, layer, 2.00, y0, 6.00, y0 + 1.00)
-    if side_shape is not None:
-        layer, side, distance = side_shape
-        x0 = distance if side == "left" else width - distance - 1.00
-        rect(cell, layout, layer, x0, 8.00, x0 + 1.00, 10.00)
+        if edge in ("bottom", "top"):
+            y0 = distance if edge == "bottom" else height - distance - 1.00
+            rect(cell, layout, layer, 2.00, y0, 6.00, y0 + 1.00)
+        else:
+            x0 = distance if edge == "left" else width - distance - 1.00
+            rect(cell, layout, layer, x0, 8.00, x0 + 1.00, 10.00)
     if stray_top_cell is not None:
         stray = layout.create_cell(stray_top_cell)
         rect(stray, layout, "prBoundary", 0, 0, tpl.width_pitch, height)

@@ -6,7 +6,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from stelvo import array_current, arrays, composer, generate, spec, template, template_check
+from stelvo import array_current, arrays, benchrun, composer, generate, lef, spec, template, template_check
 from stelvo.cells import stv_abut, stv_stack
 
 DATA = spec.load()
@@ -52,11 +52,11 @@ def test_abut_slices_touch_and_the_row_is_their_sum():
     assert arrays.row_width(placed, WIDTHS) == pytest.approx(8 * (WIDTHS["a"] + WIDTHS["b"]))
 
 
-def test_stack_middle_row_is_reversed_and_mirrored():
+def test_stack_middle_row_is_mirrored_and_the_top_row_reversed():
     placed = stv_stack.placements(["a", "b", "c"], WIDTHS)
     rows = {row: sorted((p for p in placed if p.row == row), key=lambda p: p.x) for row in range(3)}
-    assert [p.cell for p in rows[0]] == [p.cell for p in rows[2]] == ["a", "b", "c"]
-    assert [p.cell for p in rows[1]] == ["c", "b", "a"]
+    assert [p.cell for p in rows[0]] == [p.cell for p in rows[1]] == ["a", "b", "c"]
+    assert [p.cell for p in rows[2]] == ["c", "b", "a"]
     assert all(p.flip_y for p in rows[1]) and not any(p.flip_y for p in rows[0] + rows[2])
     assert arrays.row_flipped(placed, 3) == {0: False, 1: True, 2: False}
 
@@ -107,10 +107,10 @@ def test_junction_counts():
     stack = stv_stack.placements(["a", "b", "c"], WIDTHS)
     assert len(adjacent(stack, WIDTHS)) == 3 * 2
     rail = arrays.rail_junctions(stack, WIDTHS)
-    # Row 0 is a b c from x 0 and row 1 is c b a: c (116.64) over a, b and c; b over c; a over c; and the same
-    # again between rows 1 and 2.
-    assert sorted(rail[: len(rail) // 2]) == sorted([("a", "c"), ("b", "c"), ("c", "c"), ("c", "b"), ("c", "a")])
-    assert len(rail) == 10
+    # Across VCC each slice meets its mirror image. Across VEE row 1 (a b c from x 0) meets row 2 (c b a): c
+    # (116.64) under a, b and c, and b and a over c.
+    assert rail[:3] == [("a", "a"), ("b", "b"), ("c", "c")]
+    assert sorted(rail[3:]) == sorted([("a", "c"), ("b", "c"), ("c", "c"), ("c", "b"), ("c", "a")])
 
 
 # netlists
@@ -215,9 +215,11 @@ def test_array_input_labels_one_a_pin(built):
         assert len(labels[net]) == want, net
 
 
-def test_array_lef_of_a_missing_gds_fails(tmp_path):
-    with pytest.raises(arrays.ArrayError, match="missing GDS"):
+def test_array_lef_of_a_missing_or_wrong_gds_fails(tmp_path, built):
+    with pytest.raises(lef.LefError, match="stv_abut.gds: missing file"):
         arrays.write_lef(tmp_path / "stv_abut.gds", tmp_path / "stv_abut.lef", "stv_abut")
+    with pytest.raises(arrays.ArrayError, match="top cell stv_stack, want stv_abut"):
+        arrays.write_lef(built / "stv_stack.gds", tmp_path / "stv_abut.lef", "stv_abut")
 
 
 # the current figure
@@ -290,3 +292,19 @@ def test_the_array_band_is_the_sum_of_the_locked_bands():
 def test_block_refusals_reach_the_array():
     with pytest.raises(composer.ComposerError):
         arrays.block_of("stv_abut", [arrays.Placement("y0", "stv_latch", 0, 0)], DATA)
+
+
+# the bench against a second simulation
+
+def test_stack_bench_agrees_with_an_operating_point(tmp_path):
+    netlist = ROOT / "build" / "netlist" / "stv_stack.spice"
+    if not netlist.exists():
+        pytest.fail("no build/netlist/stv_stack.spice: run `make arrays` first")
+    vdd = DATA["supply"]["vcc_nom_v"]
+    settled = benchrun.run(ROOT / "benches" / "stack_current.sp", [netlist], "tt", vdd, tmp_path,
+                           wanted=("current_ua",))
+    solved = benchrun.run(ROOT / "tests" / "cases" / "stack_current_op.sp", [netlist], "tt", vdd, tmp_path,
+                          wanted=("current_ua",))
+    assert settled["current_ua"][0] == pytest.approx(solved["current_ua"][0], rel=0.005)
+    # Three of each slice: 3 x (800 + 800 + 400 + 481) uA nominal, and every slice is on.
+    assert 0.8 * 7443 < settled["current_ua"][0] < 1.2 * 7443

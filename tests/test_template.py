@@ -5,6 +5,9 @@ first.
 """
 import glob
 import pathlib
+import shutil
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -74,27 +77,26 @@ def test_just_inside_each_number_passes(tmp_path, changes):
     assert problems_of(tmp_path, **changes) == []
 
 
-@pytest.mark.parametrize("edge", ["top", "bottom"])
-@pytest.mark.parametrize("layer, clearance", [("nBuLay", 0.75), ("NWell", 0.31), ("TopMetal1", 0.82)])
-def test_edge_clearance_of_rows_sharing_a_rail(tmp_path, edge, layer, clearance):
+@pytest.mark.parametrize("edge", ["top", "bottom", "left", "right"])
+@pytest.mark.parametrize("layer, clearance", [("nBuLay", 0.75), ("NWell", 0.31), ("SalBlock", 0.21),
+                                              ("TopMetal1", 0.82)])
+def test_clearance_from_each_edge(tmp_path, edge, layer, clearance):
     short = round(clearance - 0.01, 3)
     problems = problems_of(tmp_path, edge_shape=(layer, edge, short))
     assert any(f"{layer} comes {short:.3f} um from the {edge} edge" in p for p in problems), problems
     assert problems_of(tmp_path, edge_shape=(layer, edge, clearance)) == []
 
 
-@pytest.mark.parametrize("side", ["left", "right"])
-@pytest.mark.parametrize("layer, clearance", [("SalBlock", 0.21), ("nBuLay", 0.75), ("Metal1", 0.09)])
-def test_side_clearance_of_abutting_slices(tmp_path, side, layer, clearance):
-    short = round(clearance - 0.01, 3)
-    problems = problems_of(tmp_path, side_shape=(layer, side, short))
-    assert any(f"{layer} comes {short:.3f} um from the {side} side" in p for p in problems), problems
-    assert problems_of(tmp_path, side_shape=(layer, side, clearance)) == []
+@pytest.mark.parametrize("edge", ["left", "right"])
+def test_metal1_at_a_side_outside_the_rails_fails(tmp_path, edge):
+    problems = problems_of(tmp_path, edge_shape=("Metal1", edge, 0.08))
+    assert any(f"Metal1 comes 0.080 um from the {edge} edge" in p for p in problems), problems
+    assert problems_of(tmp_path, edge_shape=("Metal1", edge, 0.09)) == []
 
 
 def test_metal3_at_a_side_outside_the_rails_and_vbias_fails(tmp_path):
-    problems = problems_of(tmp_path, side_shape=("Metal3", "left", 0.0))
-    assert any("Metal3 comes 0.000 um from the left side at y 8.000..10.000" in p for p in problems), problems
+    problems = problems_of(tmp_path, edge_shape=("Metal3", "left", 0.0))
+    assert any("Metal3 comes 0.000 um from the left edge at (0,8;0.105,10)" in p for p in problems), problems
 
 
 def test_rail_layer_lifted_off_the_edge_fails(tmp_path):
@@ -274,3 +276,21 @@ def test_built_views_hold_the_template():
         name = pathlib.Path(path).stem
         problems += template_check.check_lef(path, gds_path=ROOT / "build" / "gds" / f"{name}.gds")
     assert problems == []
+
+
+@pytest.mark.parametrize("patch, cell, words", [
+    ("bias_nbulay_at_vcc_edge.patch", "stv_bias", "nBuLay comes 0.320 um from the top edge"),
+    ("buf_t1_salblock_at_side.patch", "stv_buf_t1", "SalBlock comes 0.160 um from the left edge"),
+])
+def test_planted_abutment_faults_fail_the_template(tmp_path, patch, cell, words):
+    # The same patches make signoff's drc of stv_stack and stv_abut fail (signoff/stelvo.toml, faults).
+    for folder in ("stelvo", "spec"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    built = subprocess.run([sys.executable, "-m", "stelvo.generate", "--out", "gds", cell], cwd=tmp_path,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    problems = template_check.check_gds(tmp_path / "gds" / f"{cell}.gds")
+    assert any(words in p for p in problems), problems

@@ -1,7 +1,7 @@
 """stv_stack: three rows of every slice sharing VCC and VEE, the middle row mirrored top to bottom.
 
-The middle row holds the slices in reverse order, so that across each shared rail a slice meets other slices as
-well as itself.
+Rows 0 and 1 hold the slices in the same order, so across VCC each slice meets its own mirror image. Row 2
+holds them in reverse order, so across VEE a slice meets other slices.
 """
 from stelvo import arrays
 
@@ -10,14 +10,13 @@ ROWS = 3
 
 
 def placements(slices, widths):
-    """[Placement] of rows 0 and 2 in library order and row 1 reversed and mirrored."""
+    """[Placement] of rows 0 and 1 (mirrored) in library order and row 2 reversed."""
     arrays.check_slices(slices, widths)
     found = []
     for row in range(ROWS):
-        mirrored = row % 2 == 1
         x = 0.0
-        for cell in (reversed(slices) if mirrored else slices):
-            found.append(arrays.Placement(f"x{len(found)}", cell, x, row, flip_y=mirrored))
+        for cell in (reversed(slices) if row == 2 else slices):
+            found.append(arrays.Placement(f"x{len(found)}", cell, x, row, flip_y=row == 1))
             x = round(x + widths[cell], 3)
     return found
 

@@ -1,0 +1,32 @@
+"""The run log of a signoff bench, for the posts that read it (`post = "python3 -m ..."`)."""
+import os
+import pathlib
+
+
+class RunLogError(Exception):
+    pass
+
+
+def path_of(log):
+    """The log given by hand, else run.log in $SIGNOFF_DIR, where signoff runs a post."""
+    if log is not None:
+        return pathlib.Path(log)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RunLogError("SIGNOFF_DIR is not set; give the run log with --log")
+    return pathlib.Path(folder) / "run.log"
+
+
+def read(path):
+    try:
+        return pathlib.Path(path).read_bytes().decode(errors="replace")
+    except FileNotFoundError:
+        raise RunLogError(f"no run log {path}") from None
+    except OSError as error:
+        raise RunLogError(f"cannot read the run log {path}: {error.strerror}") from None
+
+
+def print_figures(found):
+    """Each figure as signoff reads a post's output: `name = value`."""
+    for name, value in found.items():
+        print(f"{name} = {value:.10e}")

@@ -57,7 +57,8 @@ These merge with the neighbour's.
 The rule covers spacings within one layer. Rules between two layers and the merged shapes are judged by the
 kit's DRC deck on the abutment arrays, which signoff lists as cells: stv_abut holds every ordered pair of
 slices side by side, as drawn and with the right-hand slice mirrored, and stv_stack three rows of every slice
-sharing VCC and VEE, the middle row mirrored and in reverse order (stelvo/arrays.py). Two planted faults in
+sharing VCC and VEE, the middle row mirrored (stelvo/arrays.py). In stv_stack each slice meets its own mirror
+image across VCC and, with the top row in reverse order, other slices across VEE. Two planted faults in
 signoff/stelvo.toml check that those arrays catch an ntap1 nBuLay 0.32 um from the VCC edge and a SalBlock
 0.16 um from a side.
 
