@@ -18,7 +18,7 @@ import klayout.db as db
 from stelvo import composer, generate, lef, spec, template, template_check
 from stelvo.layout import draw, frame
 
-ARRAYS = ("stv_abut", "stv_stack")
+ARRAYS = generate.ARRAYS
 # Every input of every slice joins one of four nets by its type and sense; outputs stay inside.
 INPUT_NETS = {"type1": "T1", "type2": "T2"}
 PORTS = ["VCC", "VEE", "VBIAS", "T1", "T1_N", "T2", "T2_N"]

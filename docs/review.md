@@ -8,13 +8,13 @@ the parts that the issue "Use case 1, proof" added are at the end.
 | id | finding | fix | test or run | result |
 |---|---|---|---|---|
 | O1, L2, B2 | VEE drop on one long row; rails over their current limit; a "c" extraction cannot see it | rails on Metal1, Metal3, Metal5 with via stacks at most 2 um apart; blocks strap every 4 slices; rail bench on an "rc" row | tests/test_template.py holds every GDS and LEF to the rail bands and the stack pitch; benches/vee_sense.sp measures a tail's change per mV of VEE against stv_bias | template part passes in the .ci/run of the issue "Use case 1, first cells" (commit 20a5503, fresh clone: 80 tests passed, SIGNOFF OPEN with drc, lvs, pex, lef, original and rebuilt passing). The simulated sensitivity on the extracted stv_bias is 0.45 to 0.59 %/mV at tt and ss and up to 0.74 %/mV at ss -40 C (`make signoff` and `make cold` in the issue "Use case 1, bias", row vee_sensitivity), below the 1.3 %/mV that the 1 mV budget assumed. The strapped block and the rail bench come with stv_ser2 (pending: brief:stv_ser2, brief:rail-bench) |
-| O2, L4 | no cell drives a type I input | stv_buf_t1; pin types fixed in spec/electrical.toml; the composer refuses type II on CK, S, xor_mux B | pin types are read from the spec file by the LEF writer and the tests; tests/test_buf_t1_function.py drives a stv_latch's CK from a stv_mux2 output through stv_buf_t1 and directly | stv_buf_t1 is built with every view (schematic, layout, LEF, Liberty at tt, ss, ss_cold and ff_cold, Verilog, datasheet). Through the buffer the latch follows and holds both values (Q - Q_N 402 to 404 mV); driven directly, the latch follows D during the hold (-598 and -600 mV), as O2 predicts (schematic, tt, 1.50 V). The composer is not built (pending: brief:composer) |
+| O2, L4 | no cell drives a type I input | stv_buf_t1; pin types fixed in spec/electrical.toml; the composer refuses type II on CK, S, xor_mux B | pin types are read from the spec file by the LEF writer and the tests; tests/test_buf_t1_function.py drives a stv_latch's CK from a stv_mux2 output through stv_buf_t1 and directly | stv_buf_t1 is built with every view (schematic, layout, LEF, Liberty at tt, ss, ss_cold and ff_cold, Verilog, datasheet). Through the buffer the latch follows and holds both values (Q - Q_N 402 to 404 mV); driven directly, the latch follows D during the hold (-598 and -600 mV), as O2 predicts (schematic, tt, 1.50 V). stelvo/composer.py refuses every net of unequal pin types, in either order and naming both pins (tests/test_composer.py, in .ci/run on a fresh clone of 1d54897); the generator of stv_ser2 is to call it (pending: brief:stv_ser2) |
 | L4 | R_SH = 0 breaks a latch | no _t1 latch | tests/test_netlists.py: no latch cell has a type I output, and its netlist has R_SH | passes in that .ci/run |
 | O3, L3 | benches by device name fail after extraction; an agreement deck compares extraction with itself; rppd body defaults to sub! | benches read named nets; agreement as a command bench; rppd body VEE | tests/test_netlists.py: every rppd body is VEE, and a case with the body on sub! is caught; benches/*_levels.sp read v(xdut.tail_d) and the like, no device | body check passes; the levels rows pass on extracted netlists in `make signoff` and `make cold` of the issue "Use case 1, bias"; the agreement bench comes later (pending: brief:agreement) |
 | B3, L3 | headroom budget at the wrong VBE; no cold corner | settled tail node >= 0.20 V; make cold at ss, wcs, 1.35 V, -40 C, with its own Liberty | `make cold` (signoff/stelvo_cold.toml), rows latch_tail_node and mux2_tail_node | `make cold` on commit 25eba5a (fresh clone): SIGNOFF PASS. Lowest settled tail node 253.2 mV at ss -40 C, 1.35 V (both cells), 314.3 mV at tt 1.35 V |
 | O4, L5 | stv_xor_sym conducts from VB1 = VCC - 0.40 V | stv_xor_sym type I throughout, VB1 = VCC - 0.20 V | none yet | not built (pending: brief:stv_xor_sym) |
 | O5, B4, L5 | line driver followers have no room; VCE past BVCEO | type I 200 mV pre-stage; line at VCC - VBE and VCC - 0.20 - VBE; VCE limit 1.40 V in the spec file | none yet | not built (pending: brief:stv_buf_ls) |
-| L1 | the kit's KLayout LVS exits 0 on a mismatch; run_drc.py --mp > 1 goes on after a crash | verdict from the deck's log; a missing, empty or unparsed log, an extraction-only run and a missing or empty netlist fail; [[fault]] entries that use `make lvs-klayout` | tests/test_lvs_klayout.py (logs with a mismatch, without the match line, garbled, empty, cut short, of another netlist, of an extraction-only run; the three cells; the three fault patches); the *_klayout [[fault]] entries of signoff/stelvo.toml | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): the three cells match in the kit's deck, and `make lvs-klayout` fails on each of the three fault patches (faults check, *_klayout entries). The run_drc.py sweep is dropped (R5 below): abutment goes through signoff as array cells (pending: brief:abutment-arrays) |
+| L1 | the kit's KLayout LVS exits 0 on a mismatch; run_drc.py --mp > 1 goes on after a crash | verdict from the deck's log; a missing, empty or unparsed log, an extraction-only run and a missing or empty netlist fail; [[fault]] entries that use `make lvs-klayout` | tests/test_lvs_klayout.py (logs with a mismatch, without the match line, garbled, empty, cut short, of another netlist, of an extraction-only run; the three cells; the three fault patches); the *_klayout [[fault]] entries of signoff/stelvo.toml | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): the three cells match in the kit's deck, and `make lvs-klayout` fails on each of the three fault patches (faults check, *_klayout entries). The run_drc.py sweep is dropped (R5 below): abutment goes through signoff as the array cells stv_abut and stv_stack |
 | B1 | CI would take 3.6 h on 2 cores | 3 x 3 grids, both edges per transient, one bisection of fixed count, one GDS for the abutment sweep, run counts printed | .ci/run wall time; benchmarks/time_char.sh | .ci/run on a fresh clone of commit 25eba5a: 4 min 4 s wall, 13 min CPU on 8 cores (58 ngspice runs in `make char`, 208 tests, SIGNOFF PASS). `make char` alone: 375 s with 2 workers, 112 s with 8 (benchmarks/time_char.sh, issue "Use case 1, models"). .ci/run itself was not timed on 2 cores |
 | B2 | the +-15% current band is used up by process | band +-20% | the locked rows latch_current and mux2_current (640..960 uA) at 1.35, 1.50, 1.65 V | cell current from VCC on extracted netlists (`make signoff`, `make cold`, issue "Use case 1, bias"): 696.5 uA (ss 125 C, 1.35 V) to 844.1 uA (tt, 1.65 V), 719.5 to 776.8 uA at ss -40 C: -12.9 % to +5.5 % of 800 uA, inside +-20 %. The swing stays 372.0 to 414.9 mV because stv_bias holds I_T * R_L, not I_T |
 | B5 | issues too large | one cell or one tool per issue; `signoff run --only` while working | issue sizes | followed in the issue plan |
@@ -27,9 +27,9 @@ the parts that the issue "Use case 1, proof" added are at the end.
 | R1 | extracted and schematic delays differ by 25 to 43 % | locked rows latch_delay_agreement and mux2_delay_agreement (20 %); core layout reworked | the command benches latch_agreement and mux2_agreement (stelvo/agreement.py); tests/test_agreement.py holds the differential delay to a hand calculation and one run to a run at half the time step | the rework took the worst arc from 43.0 % to 21.8 % (stv_latch, CK to Q, tt) and from 40.9 % to 22.2 % (stv_mux2, S to Y, ss), 22.3 % at ss_cold and ff_cold; the data arcs agree within 14 %. The output-to-output capacitance fell from 2.81 to 0.88 fF (stv_latch) and from 1.82 to 0.52 fF (stv_mux2). Not met: pending stelvo*:spec:*_delay_agreement names the cause. Figures from .ci/run on a fresh clone of 7b3993c (433 tests passed, SIGNOFF OPEN with every failing item in signoff/pending) and `make cold` on the same commit |
 | R2 | the swing leaves its band under mismatch at both supply ends | locked mismatch rows; stv_bias mended: a replica loop holds the replica tail at a settled tail node's drain voltage, and the npn arrays are separate instances (docs/stv_bias.md) | the eight *_mismatch_* rows, 30 samples at tt, from the levels benches (settled from power-up, least and greatest by stelvo/levels_extremes.py); tests/test_levels_extremes.py; tests/test_bias_mismatch.py holds the sigma of VBIAS over seeds 1 to 30 to a hand estimate from the kit's mismatch parameters | all eight rows met at 1.35, 1.50 and 1.65 V. Least swing, mean - 3 sigma: 377.5 to 378.6 mV (stv_latch) and 377.7 to 379.0 mV (stv_mux2), from 356.1 to 382.4 and 353.8 to 382.4 mV before; greatest swing, mean + 3 sigma: 431.9 to 433.1 and 430.5 to 432.4 mV, from 419.4 to 453.0 and 416.8 to 450.9 mV before. Sigma of the least swing 6.5 to 6.7 mV (stv_latch), from 8.3 to 9.5 mV. The nominal swing at tt moves by 2.5 mV over 1.35 to 1.65 V, from 31 mV. Figures from .ci/run on a fresh clone of f5b1d4f (`make signoff`); the "before" figures from signoff sim of the same benches on 1c1c792's design |
 | R3 | no corner reaches the fast extreme | ff_cold corner in `make cold` with its Liberty | `make cold` (char-cold writes lib/stelvo_ff_1p65V_m40C.lib, a [[rebuilt]] entry holds it) | the ff_cold Liberty passes signoff's liberty, logic and arcs checks (leakage apart, a tool row in signoff/pending). At ff_cold the cells draw 908.2 to 929.9 uA (from 893.1 to 959.2 uA against 960) and swing 401.7 to 405.8 mV (from 390.0 to 424.9 mV). Figures from `make cold` on f5b1d4f |
-| R4 | rows that share a rail fail NBL.b | half of each spacing rule from the top and bottom edges; stv_stack under signoff | the array cell stv_stack | not built (pending: brief:abutment-arrays) |
-| R5 | the plan's own abutment sweep repeats signoff | arrays listed as cells | the array cells stv_abut and stv_stack | the own sweep is dropped from the plan and the pending list; the arrays are not built (pending: brief:abutment-arrays) |
-| R6 | arrays would fail the checks that every listed cell gets | each array with a LEF, verilog = "", fixture = "" and a DC bench | the arrays under `signoff run` | not built (pending: brief:abutment-arrays) |
+| R4 | rows that share a rail fail NBL.b | half of each spacing rule from the top and bottom edges; stv_stack under signoff | the template check (tests/test_template.py: each layer 0.01 um inside its clearance fails, at it passes); the array cell stv_stack; the planted fault tests/faults/bias_nbulay_at_vcc_edge.patch (stv_bias's ntap1 where it was) | .ci/run on a fresh clone of 1d54897: stv_bias's ntap1 nBuLay and NWell now stop 0.75 um below the top edge, stv_stack is clean in drc, and with the planted patch drc of stv_stack fails on NBL.b at (102.3, 26.46), where two stv_bias meet across VCC (faults check) |
+| R5 | the plan's own abutment sweep repeats signoff | arrays listed as cells | the array cells stv_abut and stv_stack in signoff/stelvo.cells.toml (stelvo/arrays.py) | .ci/run on a fresh clone of 1d54897: both clean in drc and matched in lvs (stv_abut 1,024 devices, stv_stack 192, 7 ports each). stv_abut is 64 slices in one row, 2,618.88 um long, with 63 junctions side by side: the 32 listed pairs and the 31 between pairs. stv_stack is 12 slices, with 9 junctions side by side and 11 across a shared rail (4 across VCC, each slice against its mirror image; 7 across VEE, stv_bias against every slice) |
+| R6 | arrays would fail the checks that every listed cell gets | each array with a LEF, verilog = "", fixture = "" and a DC bench | signoff's lef, logic and spec checks on the arrays; the rows abut_vcc_current and stack_vcc_current (80 to 120 % of the slices' nominal current, the sum of their bands) | .ci/run on a fresh clone of 1d54897: the LEF (written by stelvo/arrays.py into build/arrays) passes; the benches stand in for logic and arcs; both arrays draw 101.5 % of the nominal sum at tt, 1.50 V and 91.8 % at ss, 1.35 V, 125 C. The benches settle from power-up: a DC operating point failed at ss_cold, 1.50 V (`make cold` on 1b56e57) |
 | R7 | the port-direction check repeated signoff's liberty check | compare the xschem symbol and schematic with the LEF only | tests/test_port_directions.py; `make port-directions` in `make check` | .ci/run on a fresh clone of f8b7530 (issue "Use case 1, proof"; 281 tests passed, SIGNOFF OPEN with the faults check passing): stv_latch 9, stv_mux2 11 and stv_bias 3 ports agree |
 | R8 | the layout rework breaks the fault patches | the issue "agreement" carries the three faults over | the faults check of `signoff run` on every landing; tests/test_lvs_klayout.py | after the rework the three patches were remade where the code had moved, with the same faults; all six fault items pass in .ci/run on a fresh clone of 7b3993c (433 tests passed, SIGNOFF OPEN with every failing item in signoff/pending) |
 | R9 | no plain deck can name a tail source in an rc extraction | the rail bench as a command bench over $SIGNOFF_NETLIST | ser2_rails | not built (pending: stelvo*:spec:ser2_*, brief:rail-bench) |
@@ -81,3 +81,13 @@ signoff/pending).
 | stv_buf_t1 under signoff | drc, lvs, pex, lef, original, logic, liberty, arcs and the rows buf_t1_swing, buf_t1_current, buf_t1_tail_node and buf_t1_delay_agreement | all pass in .ci/run on a fresh clone of 37dfcf5 and in `make cold` on 37dfcf5, leakage apart (the tool row of signoff/pending). Swing 397.2 to 406.0 mV and current 361.2 to 449.4 uA over tt, ss, ss_cold and ff_cold; agreement 8.6 to 14.5 % |
 | beside sg13g2_buf_1 | datasheet docs/datasheets/stv_buf_t1.md from the same runs | 254.02 um2 against 7.26 um2; at tt, 50 ps and 10 fF, 8.9 / 12.7 ps single-ended against 62.7 / 62.4 ps; differential 9.2 / 9.0 ps at 20 ps ramps; 401.6 uA from VCC at tt, 1.50 V |
 | a Liberty delay against a second simulation | tests/test_buf_t1_function.py: Y rising from A at 20 ps and 10 fF, a deck of its own on the netlists that the Liberty names | within 5 % (the extracted preview gave 6.08 ps against 6.17 ps) |
+
+## Use case 1, abutment
+
+| part | test or run | result |
+|---|---|---|
+| clearance from all four edges (docs/template.md) | tests/test_template.py: a layer 0.01 um inside its clearance fails and one at it passes, at each edge; the two planted patches fail the template check | every slice holds it. Before the mend it found stv_bias's nBuLay 0.32 um from the top edge and the SalBlock of stv_buf_t1 (0.16 um from each side) and stv_bias (0.20 um from the left). The SalBlock also failed Sal.b in signoff's drc of stv_abut on 1b56e57's first draft, where two stv_buf_t1 and a stv_buf_t1 beside a stv_bias met |
+| stv_abut and stv_stack under signoff | drc, lvs, pex, lef, the benches abut_current and stack_current with the rows abut_vcc_current and stack_vcc_current | all pass in .ci/run on a fresh clone of 1d54897 (R5, R6 above) |
+| planted faults | [[fault]] bias_nbulay_at_vcc_edge (drc:stv_stack) and buf_t1_salblock_at_side (drc:stv_abut) | both caught in .ci/run on a fresh clone of 1d54897: NBL.b once in stv_stack, Sal.b 8 times in stv_abut |
+| the array bench against a second simulation | tests/test_arrays.py: stack_current (settled from power-up) against an operating point, schematic netlists, tt, 1.50 V | within 0.5 %. On the extracted stv_abut the settled current of .ci/run on 1d54897 (40,303.0 uA at tt, 1.50 V; 36,449.5 uA at ss) agrees within 0.005 % with the operating point of .ci/run on 1b56e57 (40,301.4 and 36,449.5 uA) |
+| the composer's pin-type rule | tests/test_composer.py: type II outputs into CK and S, type I outputs into D, A and B, equal types, unknown cells, pins and instances, both orders | passes in .ci/run on a fresh clone of 1d54897 |
