@@ -9,15 +9,9 @@ locked rows latch_current, mux2_current and buf_t1_current are exactly that), so
 percentage of the sum.
 """
 import argparse
-import math
-import re
 import sys
 
 from stelvo import arrays, lef, runlog, spec
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-CURRENT = re.compile(r"^\s*current_ua\s*=(.*)$", re.MULTILINE)
-
 
 class CurrentError(Exception):
     pass
@@ -25,13 +19,7 @@ class CurrentError(Exception):
 
 def bench_current(text):
     """The one current_ua that the bench printed."""
-    values = [match.strip() for match in CURRENT.findall(text)]
-    if len(values) != 1:
-        raise CurrentError(f"{len(values)} values of current_ua in the run log, want 1")
-    value = values[0]
-    if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-        raise CurrentError(f"current_ua is not a number: {value!r}")
-    return float(value)
+    return runlog.values(text, "current_ua", 1)[0]
 
 
 def nominal_current(placements, data):

@@ -304,12 +304,8 @@ def lef_text(layout, top, tpl):
                     in_pins.insert(db.DBox(*b).to_itype(layout.dbu))
     # The outputs' Metal4 pins are no ports of the array: they go in OBS, as the template's Metal1..Metal3 do.
     loose = lef.layer_region(layout, top, tpl.pin_layer) - in_pins
-    text = lef.lef_text(top.name, width, height, pins, tpl.obs_layers)
-    extra = [f"    LAYER {tpl.pin_layer} ;"] + [lef.rect_line(b) for b in sorted(lef.boxes_um(loose, layout.dbu))]
-    marker = "  END\nEND " + top.name
-    if not loose.is_empty():
-        text = text.replace(marker, "\n".join(extra) + "\n" + marker, 1)
-    return text
+    obs = [(tpl.pin_layer, lef.boxes_um(loose, layout.dbu))]
+    return lef.lef_text(top.name, width, height, pins, tpl.obs_layers, obs)
 
 
 def write_lef(gds_path, lef_path, name):

@@ -129,7 +129,8 @@ def collect_pins(layout, cell, cell_spec, tpl, width):
     return pins
 
 
-def lef_text(name, width, height, pins, obs_layers):
+def lef_text(name, width, height, pins, obs_layers, obs_rects=()):
+    """The macro: its pins, OBS over the whole box on obs_layers, and more OBS as (layer, boxes) in obs_rects."""
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {fmt(width)} BY {fmt(height)} ;", "  SYMMETRY X Y ;"]
@@ -138,6 +139,10 @@ def lef_text(name, width, height, pins, obs_layers):
     lines.append("  OBS")
     for layer in obs_layers:
         lines += [f"    LAYER {layer} ;", f"      RECT 0.000 0.000 {fmt(width)} {fmt(height)} ;"]
+    for layer, boxes in obs_rects:
+        if boxes:
+            lines.append(f"    LAYER {layer} ;")
+            lines.extend(rect_line(b) for b in sorted(boxes))
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 

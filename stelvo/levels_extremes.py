@@ -7,45 +7,23 @@ A mismatch statistic takes one value a sample, so the bench's per-state figures 
 swing_least_mv, swing_greatest_mv, current_least_ua and current_greatest_ua, printed as `name = value`.
 """
 import argparse
-import math
-import re
 import sys
 
 from stelvo import runlog
 
 FIGURES = {"swing_mv": ("swing_least_mv", "swing_greatest_mv"),
            "current_ua": ("current_least_ua", "current_greatest_ua")}
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class ExtremesError(Exception):
     pass
 
 
-def state_values(text, name, states):
-    """The values printed under name, one a state, in printed order."""
-    line_pattern = re.compile(rf"^\s*{name}\s*=(.*)$")
-    values = []
-    for line in text.splitlines():
-        match = line_pattern.match(line)
-        if not match:
-            continue
-        value = match.group(1).strip()
-        if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-            raise ExtremesError(f"{name} of state {len(values) + 1} is not a number: {value!r}")
-        values.append(float(value))
-    if len(values) < states:
-        raise ExtremesError(f"{len(values)} values of {name} for {states} states: a state printed none")
-    if len(values) > states:
-        raise ExtremesError(f"{len(values)} values of {name} for {states} states")
-    return values
-
-
 def extremes(text, states):
     """{figure: value} of the four figures."""
     found = {}
     for name, (least, greatest) in FIGURES.items():
-        values = state_values(text, name, states)
+        values = runlog.values(text, name, states)
         found[least] = min(values)
         found[greatest] = max(values)
     return found

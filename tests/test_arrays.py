@@ -6,7 +6,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from stelvo import array_current, arrays, benchrun, composer, generate, lef, spec, template, template_check
+from stelvo import array_current, arrays, benchrun, composer, generate, lef, runlog, spec, template, template_check
 from stelvo.cells import stv_abut, stv_stack
 
 DATA = spec.load()
@@ -240,13 +240,13 @@ def test_nominal_current_is_the_hand_sum():
 
 
 @pytest.mark.parametrize("text, words", [
-    ("", "0 values of current_ua"),
+    ("", "0 values of current_ua for 1 states"),
     (run_log(1.0, 2.0), "2 values of current_ua"),
     (run_log("nan"), "not a number"),
     (run_log("12x"), "not a number"),
 ])
 def test_bad_run_logs_fail(text, words):
-    with pytest.raises(array_current.CurrentError, match=words):
+    with pytest.raises(runlog.RunLogError, match=words):
         array_current.bench_current(text)
 
 
