@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Times `make char` (stelvo/char: 2 cells x 2 corners, 58 ngspice runs) with 2 workers and with nproc workers
+# Times `make char` (stelvo/char: 3 cells x 2 corners, 78 ngspice runs) with 2 workers and with nproc workers
 # (finding B1). Each run starts from an empty build/char; the Liberty and Verilog are rebuilt too. Prints one
 # line per worker count: workers, wall seconds, and the runs that `make char` counted.
 #   benchmarks/time_char.sh            # 2 and $(nproc)

@@ -141,7 +141,11 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
     assert "no schematic netlist" in capsys.readouterr().err
 
 
-def test_a_cell_without_a_plan_fails_with_a_message(tmp_path, capsys, netlist_dir):
+def test_a_cell_without_a_plan_fails_with_a_message(tmp_path, capsys, monkeypatch, netlist_dir):
+    # We point ROOT at tmp_path because a run by hand writes into build/agreement and reads build/extracted.
+    monkeypatch.setattr(agreement, "ROOT", tmp_path)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(netlist_dir / "stv_bias.spice", tmp_path / "build" / "extracted")
     code = agreement.main(["stv_bias", "--corner", "tt", "--schematic", str(netlist_dir / "stv_bias.spice"),
                            "--bias", str(netlist_dir / "stv_bias.spice")])
     assert code == 1
@@ -234,21 +238,22 @@ def test_buffer_schematic_against_itself(tmp_path, netlist_dir):
 
 # --- the figures against half the time step -----------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", ["stv_latch", "stv_buf_t1"])
-def test_delays_against_half_the_time_step(cell, tmp_path):
-    """The extracted netlists come from `make` (make extract), as in `make check`."""
-    extracted = ROOT / "build" / "extracted"
-    missing = [name for name in (f"{cell}.spice", "stv_bias.spice") if not (extracted / name).is_file()]
-    assert not missing, f"build/extracted lacks {', '.join(missing)}: run make first"
+def test_delays_against_half_the_time_step(tmp_path):
+    """On stv_latch, the cell of the locked row latch_delay_agreement. Its extracted netlist comes from `make`
+    (make extract), as in `make check`. We take the xschem stv_bias for VBIAS, because its extracted netlist
+    nearly doubled both runs and the time steps under test are the latch's."""
+    cell = "stv_latch"
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert extracted.is_file(), f"no {extracted.relative_to(ROOT)}: run make first"
 
     def one(step_s):
         setting = agreement.hand_setting(cell, "tt", folder=tmp_path / f"step_{step_s * 1e12:g}")
         return agreement.run(cell, setting, ROOT / "build" / "netlist" / f"{cell}.spice",
-                             extracted / "stv_bias.spice", max_step=step_s)
+                             ROOT / "build" / "netlist" / "stv_bias.spice", max_step=step_s)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         coarse, fine = pool.map(one, (agreement.MAX_STEP_S, agreement.MAX_STEP_S / 2))
-    for a, b in zip(coarse, fine):
+    for a, b in zip(coarse, fine, strict=True):
         assert a.name == b.name
         assert a.extracted_s == pytest.approx(b.extracted_s, abs=0.2e-12), a.name
         assert a.schematic_s == pytest.approx(b.schematic_s, abs=0.2e-12), a.name

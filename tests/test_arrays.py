@@ -169,10 +169,11 @@ def test_an_array_without_a_type_fails():
         arrays.block_of("stv_abut", placed, DATA)
 
 
-def test_unknown_array_fails():
+def test_unknown_array_fails(tmp_path):
     with pytest.raises(arrays.ArrayError, match="unknown array 'stv_nokit'"):
         arrays.module("stv_nokit")
-    assert arrays.main(["--netlist", "build/netlist", "stv_nokit"]) == 1
+    assert arrays.main(["--netlist", str(tmp_path), "stv_nokit"]) == 1
+    assert list(tmp_path.iterdir()) == []
 
 
 # layout and LEF, on arrays built here

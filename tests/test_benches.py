@@ -348,3 +348,100 @@ def test_latch_that_cannot_hold_prints_negative_swing(netlist_dir, tmp_path):
     swing_min = DATA["levels"]["swing_min_v"] * 1e3
     assert all(s > swing_min for s in transparent), figures
     assert all(s < swing_min for s in holding), figures
+
+
+# Start values: ngspice drops a .nodeset or .ic on a node that does not exist without a word, so every node that
+# a levels bench starts must be a net of the deck or of the netlists that signoff and the tests simulate.
+
+START_LINE = re.compile(r"^\s*(\.nodeset|\.ic|\+)\s", re.IGNORECASE)
+START_NODE = re.compile(r"\bv\(([^)]+)\)", re.IGNORECASE)
+
+
+def deck_lines(text):
+    """The deck's lines after its title, continuations joined to the line before."""
+    joined = []
+    for line in text.splitlines()[1:]:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def started_nodes(text):
+    nodes = []
+    for line in deck_lines(text):
+        if re.match(r"^\s*\.(nodeset|ic)\s", line, re.IGNORECASE):
+            nodes += START_NODE.findall(line)
+    return nodes
+
+
+def instances_of(text):
+    """{instance: subcircuit} of the deck's x lines."""
+    found = {}
+    for line in deck_lines(text):
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            found[words[0].lower()] = words[-1].lower()
+    return found
+
+
+def subcircuit_nets(path, name):
+    """Every net of `.subckt name` in a flat netlist: its ports and the nodes of its element lines."""
+    nets, inside = set(), False
+    for line in deck_lines("title\n" + pathlib.Path(path).read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == name
+            if inside:
+                nets |= {word.lower() for word in words[2:] if "=" not in word}
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            nets |= {word.lower() for word in words[1:] if "=" not in word}
+    if not nets:
+        pytest.fail(f"{path} holds no .subckt {name}")
+    return nets
+
+
+def missing_start_nodes(text, netlist_folders):
+    instances = instances_of(text)
+    top = {word.lower() for line in deck_lines(text) for word in line.split()[1:3]
+           if line.split() and line.split()[0][0].lower() in "vxrc"}
+    top |= {word.lower() for line in deck_lines(text) for word in line.split()[1:-1]
+            if line.split() and line.split()[0].lower().startswith("x")}
+    missing = []
+    for node in started_nodes(text):
+        node = node.lower()
+        if "." not in node:
+            if node not in top:
+                missing.append(node)
+            continue
+        instance, net = node.split(".", 1)
+        if instance not in instances:
+            missing.append(node)
+            continue
+        for folder in netlist_folders:
+            if net not in subcircuit_nets(pathlib.Path(folder) / f"{instances[instance]}.spice", instances[instance]):
+                missing.append(f"{node} in {folder}")
+    return missing
+
+
+@pytest.mark.parametrize("bench", ["latch_levels", "mux2_levels", "buf_t1_levels"])
+def test_every_started_node_is_a_net(bench, netlist_dir):
+    folders = [netlist_dir]
+    extracted = ROOT / "build" / "extracted"
+    if not extracted.is_dir():
+        pytest.fail(f"missing {extracted}: run `make extract`")
+    folders.append(extracted)
+    text = (BENCHES / f"{bench}.sp").read_text()
+    assert started_nodes(text), f"{bench} starts no node"
+    assert missing_start_nodes(text, folders) == []
+
+
+def test_a_misspelt_started_node_is_found(netlist_dir):
+    text = (BENCHES / "mux2_levels.sp").read_text().replace("v(xbias.ot)", "v(xbias.out_typo)")
+    assert missing_start_nodes(text, [netlist_dir]) == [f"xbias.out_typo in {netlist_dir}"]

@@ -33,6 +33,7 @@ from stelvo.char import CharError, cli, corners, decks, measure, plan, runner, s
 
 ROOT = spec.ROOT
 CASES = ROOT / "tests" / "cases" / "char"
+PORT = {"frequency_hz": 2.5e9, "resistance_ohm": 1600.0, "capacitance_f": 0.2e-12}
 
 
 def ramp_waves(before, after, start, length, name="v(q_x)"):
@@ -228,12 +229,12 @@ def test_ff_cold_deck_takes_its_corner_from_the_limits_file(tmp_path):
     assert (corner.process, corner.res, corner.cap, corner.hbt, corner.vdd, corner.temp) == \
         ("ff", "bcs", "bcs", "bcs", 1.65, -40.0)
     instances = plan.cell_plan("stv_mux2")["instances"]
-    lines = decks.tran("stv_mux2", corner, instances, 20e-12, 10e-15, paths, data, "out.txt").splitlines()
+    lines = decks.tran("stv_mux2", corner, instances, 20e-12, 10e-15, paths, data, "out.txt", bias_port=PORT).splitlines()
     sections = [line.split()[-1] for line in lines if line.startswith(".lib ")]
     assert sections == ["mos_ff", "mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff"]
     assert ".temp -40.0" in lines and ".param vdd=1.65" in lines
     supplies = [line for line in lines if line.startswith("VCC")]
-    assert len(supplies) == 2 * len(instances) and all(line.endswith(" 0 1.65") for line in supplies)
+    assert len(supplies) == len(instances) + 1 and all(line.endswith(" 0 1.65") for line in supplies)
     # Every input level lies below the 1.65 V rail by the spec's amounts.
     levels = plan.pin_levels(data, "stv_mux2", 1.65)
     for inst in instances:
@@ -303,7 +304,7 @@ def search(works, monkeypatch, tmp_path):
 
     monkeypatch.setattr(setup_hold, "judge", judge)
     pool = VerdictPool(tmp_path)
-    result = setup_hold.run(pool, "stv_latch", corners.get("tt"), {}, spec.load(), plan.LOADS_F[0], "sh")
+    result = setup_hold.run(pool, "stv_latch", corners.get("tt"), {}, spec.load(), plan.LOADS_F[0], "sh", PORT)
     return result, pool
 
 

@@ -1,6 +1,6 @@
 """The function tables of stv_latch and stv_mux2 on their exported simulation netlists (stelvo/function_check.py).
 
-tt, 27 C, VCC nominal, ideal VBIAS. One ngspice run a table, one thread a run, run folders under tmp. A run
+tt, 27 C, VCC nominal, ideal VBIAS. One ngspice run a netlist, one thread a run, run folders under tmp. A run
 whose ngspice writes no log fails (a fake ngspice on a tmp PATH).
 """
 import pytest
@@ -18,18 +18,16 @@ def workdir(tmp_path):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_function_table_holds(netlist_dir, workdir, cell):
+def test_function_table_holds_and_its_swap_fails_every_row(netlist_dir, workdir, cell):
+    """The swapped table drives the same inputs, so it is judged on the levels of the same run."""
     failures, levels = function_check.check(cell, netlist_dir / f"{cell}.spice", workdir, data=DATA)
     for row, got in zip(function_check.TABLES[cell], levels):
         print(cell, row.what, {p: round(v, 3) for p, v in got.items()})
     assert failures == [], "\n".join(f"row {f.index} ({f.row.what}): {f.reason}" for f in failures)
     assert len(levels) == len(function_check.TABLES[cell])
 
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_swapped_outputs_fail_every_row(netlist_dir, workdir, cell):
     table = function_check.swapped(function_check.TABLES[cell])
-    failures, _ = function_check.check(cell, netlist_dir / f"{cell}.spice", workdir, table=table, data=DATA)
+    failures = function_check.judge(cell, table, levels, DATA)
     assert [f.index for f in failures] == list(range(len(table)))
 
 

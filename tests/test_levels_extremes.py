@@ -1,5 +1,6 @@
 """stelvo/levels_extremes.py, the post of the levels benches: the least and greatest swing_mv and current_ua over
-a run's states, the logs that must fail, and the real latch_levels bench on the schematic netlists."""
+a run's states, and the logs that must fail. Then latch_levels on the schematic netlists: against the same states
+settled from power-up, and with a holding copy started in the wrong state, which must fail the swing rows."""
 import os
 import pathlib
 import re
@@ -11,6 +12,7 @@ import pytest
 from stelvo import benchrun, levels_extremes, spec
 
 ROOT = spec.ROOT
+CASES = ROOT / "tests" / "cases"
 VDD = spec.load()["supply"]["vcc_nom_v"]
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -125,30 +127,79 @@ def test_zero_states_fails(tmp_path, capsys):
 
 # --- the real bench ---
 
+FIGURES = ("swing_mv", "current_ua", "tail_node_mv")
+
+# The .ic line of ho1 in benches/latch_levels.sp, and the one that tests/cases/latch_levels_stored_wrong.sp has in
+# its place.
+HO1_STORED_1 = ".ic v(q_ho1)={vdd - type2_high_below} v(qn_ho1)={vdd - type2_low_below}\n"
+HO1_STORED_0 = ".ic v(q_ho1)={vdd - type2_low_below} v(qn_ho1)={vdd - type2_high_below}\n"
+
+
 def bench_post(bench):
     """The post command of a bench in signoff/stelvo.cells.toml."""
     cells = tomllib.loads((ROOT / "signoff" / "stelvo.cells.toml").read_text())
     return next(entry["post"] for entry in cells["bench"] if entry["name"] == bench)
 
 
-@pytest.mark.parametrize("cell, bench, states", [("stv_latch", "latch_levels", 4), ("stv_mux2", "mux2_levels", 2)])
-def test_bench_and_post_agree(netlist_dir, tmp_path, cell, bench, states):
-    """The bench at tt and 1.50 V on the schematic netlists, then its post as signoff runs it (the command of
-    signoff/stelvo.cells.toml from the project's root, SIGNOFF_DIR set to the run folder): the four figures are
-    the least and greatest per-state figures, and every figure has settled to within 0.05 mV or 0.05 uA over the
-    last 30 ns."""
-    figures = benchrun.run(ROOT / "benches" / f"{bench}.sp",
-                           [netlist_dir / "stv_bias.spice", netlist_dir / f"{cell}.spice"], "tt", VDD, tmp_path,
-                           wanted=("swing_mv", "current_ua", "tail_node_mv", "swing_drift_mv", "current_drift_ua"))
-    assert len(figures["swing_mv"]) == len(figures["current_ua"]) == len(figures["tail_node_mv"]) == states
-    assert figures["swing_drift_mv"][0] < 0.05 and figures["current_drift_ua"][0] < 0.05, figures
-    folder, = tmp_path.glob(f"{bench}-tt-*")
+def run_bench_post(bench, folder):
+    """The post as signoff runs it: its command from the project's root, SIGNOFF_DIR set to the run folder."""
     done = subprocess.run(bench_post(bench), shell=True, cwd=ROOT, capture_output=True, text=True, timeout=60,
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     assert done.returncode == 0, done.stderr
-    post = printed(done.stdout)
-    assert post == {"swing_least_mv": pytest.approx(min(figures["swing_mv"]), rel=1e-9),
-                    "swing_greatest_mv": pytest.approx(max(figures["swing_mv"]), rel=1e-9),
-                    "current_least_ua": pytest.approx(min(figures["current_ua"]), rel=1e-9),
-                    "current_greatest_ua": pytest.approx(max(figures["current_ua"]), rel=1e-9)}
+    return printed(done.stdout)
+
+
+def locked_min(row):
+    """The min of a row of the locked specification."""
+    rows = tomllib.loads((ROOT / "signoff" / "stelvo.spec.toml").read_text())["spec"]
+    return next(entry["min"] for entry in rows if entry["name"] == row)
+
+
+def latch_run(deck, netlist_dir, tmp_path, corner="tt", vdd=VDD):
+    """One run of a latch_levels deck on the schematic netlists, and its run folder."""
+    workdir = tmp_path / deck.stem
+    workdir.mkdir()
+    figures = benchrun.run(deck, [netlist_dir / "stv_bias.spice", netlist_dir / "stv_latch.spice"], corner, vdd,
+                           workdir, wanted=FIGURES)
+    folder, = workdir.iterdir()
+    return figures, folder
+
+
+def test_latch_bench_agrees_with_power_up(netlist_dir, tmp_path):
+    """latch_levels starts from an operating point with its holding copies held and reads the figures at the end of
+    a short transient. The second simulation is tests/cases/latch_levels_power_up.sp, the same four states settled
+    from power-up over 400 ns: every per-state figure agrees within 0.1 mV or 0.1 uA. The point is ss, 125 C,
+    1.35 V, where the operating point goes by gmin stepping and nodesets alone leave the holding copies balanced.
+    The post, as signoff runs it, then prints the least and greatest per-state figures of the bench's run."""
+    figures, folder = latch_run(ROOT / "benches" / "latch_levels.sp", netlist_dir, tmp_path, "ss", 1.35)
+    power_up, _ = latch_run(CASES / "latch_levels_power_up.sp", netlist_dir, tmp_path, "ss", 1.35)
+    for name in FIGURES:
+        assert len(figures[name]) == len(power_up[name]) == 4, name
+        assert figures[name] == pytest.approx(power_up[name], abs=0.1), name
     assert all(value > 0 for value in figures["swing_mv"]), f"a state was lost: {figures}"
+    assert run_bench_post("latch_levels", folder) == {
+        "swing_least_mv": pytest.approx(min(figures["swing_mv"]), rel=1e-9),
+        "swing_greatest_mv": pytest.approx(max(figures["swing_mv"]), rel=1e-9),
+        "current_least_ua": pytest.approx(min(figures["current_ua"]), rel=1e-9),
+        "current_greatest_ua": pytest.approx(max(figures["current_ua"]), rel=1e-9)}
+
+
+def test_a_latch_in_the_wrong_state_fails_the_swing_rows(netlist_dir, tmp_path):
+    """tests/cases/latch_levels_stored_wrong.sp is the bench with ho1 held at a stored 0 where it is to hold a 1.
+    ho1 settles there, so its swing_mv is negative, and the post's swing_least_mv falls below the locked rows
+    latch_swing and latch_swing_mismatch_least, while the other three states stay in the band."""
+    bench = (ROOT / "benches" / "latch_levels.sp").read_text().splitlines(keepends=True)
+    body = "".join(bench[1:])
+    assert body.count(HO1_STORED_1) == 1, "the bench's ho1 .ic line has changed; mend the case and this test"
+    case = (CASES / "latch_levels_stored_wrong.sp").read_text()
+    assert case.splitlines()[0].startswith("latch_levels_stored_wrong: DELIBERATE TEST CASE")
+    assert case.endswith(body.replace(HO1_STORED_1, HO1_STORED_0)), "the case differs from the bench elsewhere"
+
+    figures, folder = latch_run(CASES / "latch_levels_stored_wrong.sp", netlist_dir, tmp_path)
+    swing_min = locked_min("latch_swing")
+    transparent_1, transparent_0, held_1, held_0 = figures["swing_mv"]
+    assert held_1 < 0, figures
+    assert min(transparent_1, transparent_0, held_0) > swing_min, figures
+    post = run_bench_post("latch_levels", folder)
+    assert post["swing_least_mv"] == pytest.approx(held_1, rel=1e-9)
+    assert post["swing_least_mv"] < locked_min("latch_swing_mismatch_least")

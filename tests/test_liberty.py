@@ -15,6 +15,7 @@
 - Against a second simulation, on the committed lib/stelvo_tt_1p50V_27C.lib and build/extracted (make extract):
   one delay (stv_mux2 A to Y fall at 50 ps, 10 fF) with a 0.5 ps time step against the characteriser's 2 ps;
   stv_latch's setup and hold, each 5 ps past its limit works and 5 ps short of it does not, with a 1 ps step.
+  Both give each instance a stv_bias of its own, as signoff's fixture does, where the characteriser shares one.
 - Hand figures: the internal energy falls by VCC^2 per farad of load (two outputs, C VCC^2 / 2 each); leakage is
   VCC times the spec's current within 10 %.
 """
@@ -387,7 +388,8 @@ def test_a_liberty_delay_against_a_finer_time_step(tmp_path):
     instances = [inst for inst in plan.cell_plan("stv_mux2")["instances"] if inst.name.startswith("a_")]
     paths = netlists()
     pool = runner.Pool(tmp_path, workers=1)
-    deck = lambda wrdata: decks.tran("stv_mux2", corner, instances, 50e-12, 10e-15, paths, data, wrdata, max_step=0.5e-12)
+    deck = lambda wrdata: decks.tran("stv_mux2", corner, instances, 50e-12, 10e-15, paths, data, wrdata, max_step=0.5e-12,
+                                     bias_per_instance=True)
     path, _ = pool.run("fine", deck, "fine")
     waves = wv.read(path, until=plan.stop_time(instances))
     found = measure.point(waves, instances, data["cells"]["stv_mux2"], plan.pin_levels(data, "stv_mux2", corner.vdd),
@@ -413,7 +415,8 @@ def test_latch_setup_and_hold_against_a_second_simulation(tmp_path):
     far = {rises: setup_hold.instance("setup", rises, setup_hold.FAR_S, "far") for rises in (True, False)}
     pool = runner.Pool(tmp_path, workers=1)
     every = instances + list(far.values())
-    deck = lambda wrdata: decks.tran("stv_latch", corner, every, plan.QUICK_S, plan.LOADS_F[0], paths, data, wrdata, max_step=1e-12)
+    deck = lambda wrdata: decks.tran("stv_latch", corner, every, plan.QUICK_S, plan.LOADS_F[0], paths, data, wrdata, max_step=1e-12,
+                                     bias_per_instance=True)
     path, _ = pool.run("constraints", deck, "constraints")
     waves = wv.read(path, until=plan.stop_time(every))
     low, high = plan.pin_levels(data, "stv_latch", corner.vdd)["Q"]

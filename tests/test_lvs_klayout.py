@@ -1,5 +1,4 @@
 """The kit's KLayout LVS deck on the cells, and the verdict read from its log (stelvo/lvs_klayout.py)."""
-import concurrent.futures
 import pathlib
 import shutil
 import subprocess
@@ -186,33 +185,20 @@ def patched_gds(folder, patch, cell):
     return copy / "gds" / f"{cell}.gds"
 
 
-@pytest.fixture(scope="module")
-def deck_results(tmp_path_factory, netlist_dir):
-    """{name: Verdict} of the deck on the cells as drawn and on each fault patch's copy."""
-    jobs = {}
-    for cell in CELLS:
-        folder = tmp_path_factory.mktemp(cell)
-        jobs[cell] = (cell, generate.write(cell, folder / "gds"), folder / "run")
-    for patch, cell in FAULT_CELLS.items():
-        folder = tmp_path_factory.mktemp(patch.split(".")[0])
-        jobs[patch] = (cell, patched_gds(folder, FAULTS / patch, cell), folder / "run")
-
-    def run(job):
-        cell, gds, run_dir = job
-        return lvs_klayout.run_cell(cell, gds, netlist_dir / f"{cell}.lvs.spice", run_dir)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        return dict(zip(jobs, pool.map(run, jobs.values())))
+def kit_deck(cell, gds, folder, netlist_dir):
+    return lvs_klayout.run_cell(cell, gds, netlist_dir / f"{cell}.lvs.spice", folder / "run")
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_each_cell_matches_in_the_kit_deck(deck_results, cell):
-    assert deck_results[cell].matched, deck_results[cell].reason
+def test_each_cell_matches_in_the_kit_deck(tmp_path, netlist_dir, cell):
+    result = kit_deck(cell, generate.write(cell, tmp_path / "gds"), tmp_path, netlist_dir)
+    assert result.matched, result.reason
 
 
 @pytest.mark.parametrize("patch", sorted(FAULT_CELLS))
-def test_each_fault_fails_the_kit_deck(deck_results, patch):
-    result = deck_results[patch]
+def test_each_fault_fails_the_kit_deck(tmp_path, netlist_dir, patch):
+    cell = FAULT_CELLS[patch]
+    result = kit_deck(cell, patched_gds(tmp_path, FAULTS / patch, cell), tmp_path, netlist_dir)
     assert not result.matched
     assert "don't match" in result.reason
 

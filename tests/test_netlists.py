@@ -21,16 +21,11 @@ PAIR_CELLS = ["stv_latch", "stv_mux2"]  # the two-tail cells whose device list t
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """built(cell) -> {form: text}: both forms of a cell, exported once into a tmp folder."""
-    out = tmp_path_factory.mktemp("netlist")
-    env = netlists.xschem_env()
-    cache = {}
-
+def built(netlist_dir):
+    """built(cell) -> {form: text}: both forms of a cell, as the session's export wrote them."""
     def get(cell):
-        if cell not in cache:
-            cache[cell] = {form: path.read_text() for form, path in netlists.export(cell, out, DATA, env).items()}
-        return cache[cell]
+        return {form: (netlist_dir / pattern.format(cell=cell)).read_text()
+                for form, (pattern, _) in netlists.FORMS.items()}
     return get
 
 

@@ -17,7 +17,7 @@ def write(tmp_path, text):
 
 def test_the_project_file_names_what_the_code_imports():
     names = [name for name, _ in python_packages.requirements()]
-    assert {"klayout", "numpy", "scipy", "matplotlib", "pytest", "jinja2"} <= {n.lower() for n in names}
+    assert {"klayout", "numpy", "scipy", "matplotlib", "pytest", "pytest-xdist", "jinja2"} <= {n.lower() for n in names}
 
 
 def test_names_and_requirements_are_read(tmp_path):
@@ -54,6 +54,12 @@ def test_only_the_missing_are_wanted(tmp_path, absent):
 def test_a_real_installed_package_is_seen():
     assert python_packages.installed("pytest")
     assert not python_packages.installed("nokit-no-such-package")
+
+
+@pytest.mark.parametrize("name", ["pytest-xdist", "pytest_xdist", "PyTest-XDist"])
+def test_a_dashed_name_is_seen_however_it_is_spelled(name):
+    """pip installs pytest-xdist as pytest_xdist-*.dist-info; the name in pyproject.toml carries a dash."""
+    assert python_packages.installed(name)
 
 
 class FakePip:

@@ -15,7 +15,7 @@ module stv_buf_t1 (A, A_N, Y, Y_N, VBIAS);
   buf (Y, state);
   not (Y_N, state);
   specify
-    (A => Y) = (0.00892705, 0.012706);
-    (A => Y_N) = (0.00828392, 0.0130807);
+    (A => Y) = (0.00893193, 0.0126599);
+    (A => Y_N) = (0.00824573, 0.0130789);
   endspecify
 endmodule

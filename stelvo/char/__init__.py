@@ -4,6 +4,7 @@ corners       the corners of the locked limits files, as model lines
 waves         wrdata files, crossings, slews and charges
 plan          what each cell's decks drive and measure: arcs, side states, instances, grid
 decks         the jinja2 templates of templates/, filled
+bias_port     stv_bias's output impedance at VBIAS, which each instance of a deck sees
 runner        a pool of workers, one ngspice thread a run, one folder a worker
 measure       delay, slew, energy, capacitance and leakage of one grid point
 setup_hold    the latch's setup and hold, a bisection of fixed count

@@ -15,7 +15,7 @@ import time
 import numpy as np
 
 from .. import spec
-from . import CharError, corners, decks, measure, plan, runner, setup_hold, waves as wv
+from . import CharError, bias_port, corners, decks, measure, plan, runner, setup_hold, waves as wv
 
 OUT = spec.ROOT / "build" / "char"
 EXTRACTED = spec.ROOT / "build" / "extracted"
@@ -23,24 +23,29 @@ SCHEMATIC = spec.ROOT / "build" / "netlist"
 DEFAULT_CELLS = tuple(plan.CELLS)
 
 
-def netlists(cell, extracted=EXTRACTED, schematic=SCHEMATIC):
-    """The cell's extracted netlist (which signoff simulates) and stv_bias's: extracted if it exists, else its
-    schematic (it has no layout yet)."""
-    cell_path = pathlib.Path(extracted) / f"{cell}.spice"
-    if not cell_path.is_file():
-        raise CharError(f"missing netlist {cell_path}: run `make extract` (signoff extract)")
+def bias_netlist(extracted=EXTRACTED, schematic=SCHEMATIC):
+    """stv_bias's netlist and where it came from: extracted if it exists, else its schematic."""
     bias = pathlib.Path(extracted) / "stv_bias.spice"
     source = "extracted"
     if not bias.is_file():
         bias, source = pathlib.Path(schematic) / "stv_bias.spice", "schematic: no extracted stv_bias yet"
     if not bias.is_file():
         raise CharError(f"missing netlist {bias}: run `make netlists`")
-    return {"cell": str(cell_path), "bias": str(bias), "bias_source": source}
+    return str(bias), source
 
 
-def grid_point(pool, cell, corner, paths, data, slew, load, name):
+def netlists(cell, extracted=EXTRACTED, schematic=SCHEMATIC):
+    """The cell's extracted netlist (which signoff simulates) and stv_bias's."""
+    cell_path = pathlib.Path(extracted) / f"{cell}.spice"
+    if not cell_path.is_file():
+        raise CharError(f"missing netlist {cell_path}: run `make extract` (signoff extract)")
+    bias, source = bias_netlist(extracted, schematic)
+    return {"cell": str(cell_path), "bias": bias, "bias_source": source}
+
+
+def grid_point(pool, cell, corner, paths, data, slew, load, name, port):
     instances = plan.cell_plan(cell)["instances"]
-    deck = lambda wrdata: decks.tran(cell, corner, instances, slew, load, paths, data, wrdata)
+    deck = lambda wrdata: decks.tran(cell, corner, instances, slew, load, paths, data, wrdata, bias_port=port)
     path, _ = pool.run(name, deck, (cell, corner.name))
     waves = wv.read(path, until=plan.stop_time(instances))
     levels = plan.pin_levels(data, cell, corner.vdd)
@@ -84,16 +89,16 @@ def dataclass_dict(arc):
     return {"pin": arc.pin, "related": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
 
 
-def characterise(pool, cell, corner_name, data, out=OUT):
+def characterise(pool, cell, corner_name, data, port, out=OUT):
     started = time.monotonic()
     corner = corners.get(corner_name)
     paths = netlists(cell)
     grid = [(i, j) for i in range(len(plan.SLEWS_S)) for j in range(len(plan.LOADS_F))]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(grid) + 1) as jobs:
         futures = {(i, j): jobs.submit(grid_point, pool, cell, corner, paths, data, plan.SLEWS_S[i], plan.LOADS_F[j],
-                                       f"{cell}.{corner.name}.s{i}l{j}") for i, j in grid}
+                                       f"{cell}.{corner.name}.s{i}l{j}", port) for i, j in grid}
         constraints = (jobs.submit(setup_hold.run, pool, cell, corner, paths, data, plan.LOADS_F[0],
-                                   f"{cell}.{corner.name}.setup_hold") if cell == "stv_latch" else None)
+                                   f"{cell}.{corner.name}.setup_hold", port) if cell == "stv_latch" else None)
         points = {key: future.result() for key, future in futures.items()}
         constraint_result = constraints.result() if constraints else None
     arcs, energy, capacitance, leakage = tables(cell, points)
@@ -104,6 +109,7 @@ def characterise(pool, cell, corner_name, data, out=OUT):
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
                    "res": corner.res, "cap": corner.cap, "hbt": corner.hbt},
         "netlists": paths,
+        "bias_port": port,
         "thresholds_pct": {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80},
         "slews_s": list(plan.SLEWS_S), "loads_f": list(plan.LOADS_F),
         "arcs": arcs, "energy": energy, "capacitance_f": capacitance, "leakage": leakage,
@@ -136,10 +142,21 @@ def main(argv=None):
     data = spec.load()
     pool = runner.Pool(pathlib.Path(args.out) / "work", args.workers)
     started = time.monotonic()
+    try:
+        bias, _ = bias_netlist()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(args.corners)) as jobs:
+            ports = dict(zip(args.corners, jobs.map(lambda name: bias_port.measure(pool, corners.get(name), bias),
+                                                    args.corners)))
+    except CharError as error:
+        print(f"char: stv_bias's output impedance: {error}", file=sys.stderr)
+        return 1
+    for name, port in ports.items():
+        print(f"char: stv_bias at {name}: {port['resistance_ohm']:.0f} Ohm in parallel with "
+              f"{port['capacitance_f'] * 1e12:.3f} pF at {port['frequency_hz'] / 1e9:g} GHz")
     pairs = [(cell, corner) for cell in args.cells for corner in args.corners]
     failed = False
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(pairs)) as jobs:
-        futures = {pair: jobs.submit(characterise, pool, *pair, data, args.out) for pair in pairs}
+        futures = {pair: jobs.submit(characterise, pool, *pair, data, ports[pair[1]], args.out) for pair in pairs}
         for (cell, corner), future in futures.items():
             try:
                 result = future.result()

@@ -28,12 +28,17 @@ def saved_vectors(instance_names, inputs, outputs):
     for inst in instance_names:
         names += [f"v({pin.lower()}_{inst})" for pin in inputs + outputs]
         names += [f"i(v{pin.lower()}_{inst})" for pin in inputs]
-        names += [f"i(vcc_{inst})", f"i(vccb_{inst})"]
+        names += [f"i(vcc_{inst})"]
     return names
 
 
-def tran(cell, corner, instances, slew, load, netlists, data, wrdata, max_step=MAX_STEP_S, title=None):
-    """The text of one transient deck: instances of cell at one slew and load."""
+def tran(cell, corner, instances, slew, load, netlists, data, wrdata, max_step=MAX_STEP_S, title=None,
+         bias_port=None, bias_per_instance=False):
+    """The text of one transient deck: instances of cell at one slew and load. One stv_bias sets VBIAS, and each
+    instance takes it through bias_port, stv_bias's output impedance (bias_port.measure). With bias_per_instance
+    each instance has a stv_bias of its own instead, as in signoff's decks; the tests compare the two."""
+    if not bias_per_instance and not bias_port:
+        raise CharError("a deck that shares one stv_bias needs its output impedance (stelvo/char/bias_port.py)")
     cell_spec = data["cells"][cell]
     ports = netlist_ports(netlists["cell"], cell)
     if [port.upper() for port in ports] != [port.upper() for port in cell_spec["ports"]]:
@@ -50,6 +55,8 @@ def tran(cell, corner, instances, slew, load, netlists, data, wrdata, max_step=M
         title=title or f"{cell} at {corner.name}: slew {slew * 1e12:g} ps, load {load * 1e15:g} fF",
         corner=corner, models=corners.model_lines(corner), cell=cell, ports=cell_spec["ports"],
         cell_netlist=pathlib.Path(netlists["cell"]).resolve(), bias_netlist=pathlib.Path(netlists["bias"]).resolve(),
+        bias_per_instance=bias_per_instance, port_r=f"{bias_port['resistance_ohm']:.6g}" if bias_port else "",
+        port_c=f"{bias_port['capacitance_f']:.6g}" if bias_port else "",
         instances=filled, outputs=cell_spec["outputs"], load_f=f"{load:.6g}",
         saved=saved_vectors([inst.name for inst in instances], cell_spec["inputs"], cell_spec["outputs"]),
         step_s=f"{max_step / 2:.3g}", stop_s=f"{stop:.12g}", max_step_s=f"{max_step:.3g}", wrdata=wrdata)

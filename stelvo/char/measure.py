@@ -4,7 +4,7 @@ For each measured event of each instance:
   delay   last crossing of the output's 50 % (between its settled values before and after the event) less the
           time at which the input crosses its 50 %
   slew    20 % to 80 % of the output's own edge
-  energy  VCC times the charge that both VCC sources (cell and its stv_bias) deliver beyond their standing current,
+  energy  VCC times the charge that the cell's VCC source delivers beyond its standing current,
           less C_load * VCC^2 / 2 for each switching output. This is signoff's definition (arcs, energy): a
           timing tool adds C * VDD^2 / 2 for an output edge, which a current-mode cell never draws, so its
           internal energy is negative and the two together give what the supply delivers.
@@ -44,7 +44,7 @@ def point(waves, instances, cell_spec, levels, vdd, slew, load):
             for pin, rises in measure.outputs:
                 crossing, edge_slew = wv.edge(waves, f"v({pin.lower()}_{inst.name})", start, end, rises, swing / 2)
                 found["arcs"].setdefault((pin, measure.related, rises), []).append((inst.name, crossing - t_input, edge_slew))
-            drawn = vdd * sum(wv.charge(waves, f"i({source}_{inst.name})", start, end) for source in ("vcc", "vccb"))
+            drawn = vdd * wv.charge(waves, f"i(vcc_{inst.name})", start, end)
             loads = len(measure.outputs) * load * vdd ** 2 / 2
             true_out, true_rises = measure.outputs[0]
             found["energy"].setdefault((true_out, measure.related, true_rises), []).append(drawn - loads)

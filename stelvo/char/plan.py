@@ -1,10 +1,10 @@
 """What each cell's transients drive and measure.
 
-A grid point is one transient of several instances of the cell, each with its own stv_bias, VCC source and a
-load of the point's capacitance on both outputs. Each instance walks a fixed sequence of input events, EVENT_S
-apart: edges that lead up to a measurement take the quick slew, measured edges the point's slew. The complement
-of each pin moves with it (legal = "(D ^ D_N) & ..."). Where several instances make the same arc and edge (side
-states), the Liberty table takes the slowest.
+A grid point is one transient of several instances of the cell on one stv_bias, each instance with its own VCC
+source and a load of the point's capacitance on both outputs. Each instance walks a fixed sequence of input
+events, EVENT_S apart: edges that lead up to a measurement take the quick slew, measured edges the point's slew.
+The complement of each pin moves with it (legal = "(D ^ D_N) & ..."). Where several instances make the same arc
+and edge (side states), the Liberty table takes the slowest.
 """
 import dataclasses
 
@@ -16,7 +16,9 @@ SLEWS_S = (20e-12, 50e-12, 150e-12)
 LOADS_F = (2e-15, 10e-15, 30e-15)
 QUICK_S = 50e-12  # signoff's quick slew for edges that lead up to a measurement (2 ns step / 200, least 50 ps)
 FIRST_S = 0.5e-9
-EVENT_S = 2.0e-9
+# At 150 ps and 30 fF, the heaviest point, delays and slews with 1 ns between events are within 0.3 ps of those
+# with 2 ns.
+EVENT_S = 1.0e-9
 SLEW_LOWER, INPUT_MID, SLEW_UPPER = 0.2, 0.5, 0.8
 
 
@@ -149,7 +151,7 @@ STOP_OFFSET_S = 0.7e-12
 
 
 def stop_time(instances):
-    return max(event_at(instance, len(instance.events)) for instance in instances) + 0.5e-9 + STOP_OFFSET_S
+    return max(event_at(instance, len(instance.events)) for instance in instances) + STOP_OFFSET_S
 
 
 def pwl(start_level, edges, levels):

@@ -18,7 +18,7 @@ import dataclasses
 
 from . import CharError, decks, plan, waves as wv
 
-T0_S = 1.0e-9
+T0_S = 0.5e-9
 FAR_S = 1.0e-9
 LOW_S, HIGH_S = -150e-12, 250e-12
 STEPS = 10
@@ -77,7 +77,7 @@ class Search:
         return (self.low + self.high) / 2
 
 
-def run(pool, cell, corner, netlists, data, load, name):
+def run(pool, cell, corner, netlists, data, load, name, port):
     """{"setup_rise_s": ..., "setup_fall_s": ..., "hold_rise_s": ..., "hold_fall_s": ..., "trace": ...}."""
     levels = plan.pin_levels(data, cell, corner.vdd)
     low, high = levels["Q"]
@@ -86,7 +86,7 @@ def run(pool, cell, corner, netlists, data, load, name):
 
     def simulate(instances, stem):
         deck = lambda wrdata: decks.tran(cell, corner, instances, plan.QUICK_S, load, netlists, data, wrdata,
-                                         title=f"{cell} at {corner.name}: setup and hold, {stem}")
+                                         title=f"{cell} at {corner.name}: setup and hold, {stem}", bias_port=port)
         path, _ = pool.run(f"{name}.{stem}", deck, (cell, corner.name))
         return wv.read(path, until=plan.stop_time(instances))
 

@@ -36,8 +36,8 @@ cells. Block generators join cells through stelvo/composer.py, which refuses a n
   Netgen. Its exit code says nothing of the verdict, so stelvo/lvs_klayout.py reads the verdict from its log.
 - xschem (schematics and netlists), ngspice 45, KLayout with its Python module, Magic and Netgen (inside
   signoff), GNU make, patch.
-- Python 3.11 with klayout, numpy, scipy, matplotlib, pytest and jinja2 (pyproject.toml). All are served by
-  PyPI here; none was replaced. `make` installs the ones that are missing (stelvo/python_packages.py).
+- Python 3.11 with klayout, numpy, scipy, matplotlib, pytest, pytest-xdist and jinja2 (pyproject.toml). All
+  are served by PyPI here; none was replaced. `make` installs the ones that are missing (stelvo/python_packages.py).
 
 ## Use
 
@@ -57,22 +57,48 @@ Other targets:
 | `make layout`, `make build/gds/CELL.gds` | the GDS of every cell and array, or of one |
 | `make arrays` | the arrays' schematic netlists in build/netlist and their LEF in build/arrays (not committed) |
 | `make lef`, `make lef-commit` | build/lef; the second copies it over lef/ |
-| `make extract` | build/extracted/CELL.spice (`signoff extract`) |
+| `make extract` | build/extracted/CELL.spice (`signoff extract`) of the cells that the characteriser reads: the logic cells and stv_bias |
 | `make char`, `make char-cold` | Liberty and Verilog from the extracted netlists at tt and ss; the Liberty alone at ss_cold and ff_cold |
 | `make char-commit` | copies build/lib and build/verilog over lib/ and verilog/ |
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell against build/netlist/CELL.lvs.spice; a cell with a row lvs-klayout:CELL in signoff/pending is printed as open |
 | `make port-directions` | each port's direction in the xschem symbol and schematic against the LEF |
 | `make signoff`, `make cold` | `signoff run` of signoff/stelvo.toml (CI) and of signoff/stelvo_cold.toml (the cold corners, outside CI) |
 | `make datasheets` | docs/datasheets/, after `make signoff` and `make cold` |
-| `make test` | pytest |
+| `make test` | pytest, spread over TEST_WORKERS processes (default nproc) |
 
-`make char` runs 76 ngspice runs (20 per corner for stv_latch, 9 each for stv_mux2 and stv_buf_t1), one thread
-each, in a pool of CHAR_WORKERS workers (default nproc). benchmarks/time_char.sh timed the 58 runs of stv_latch and
-stv_mux2 alone in the issue "Use case 1, models" on an 8-core machine: 375 s with 2 workers, 112 s with 8 (design
-review finding B1).
+`make char` runs 78 ngspice runs (one AC run of stv_bias a corner, then 20 a corner for stv_latch and 9 each for
+stv_mux2 and stv_buf_t1), one thread each, in a pool of CHAR_WORKERS workers (default nproc). Each deck holds one
+stv_bias, and each instance in it sees that stv_bias's output impedance as its own (docs/characterisation.md).
+
+## CI and its budget
 
 `.ci/run` installs the apt packages that the project uses (make, rsync, patch) and runs `make check` with an
-empty HOME.
+empty HOME. It must end within 60 minutes on a machine with 2 cores, for the whole library with every use case
+built, and we aim for 40. Two cores give 7,200 CPU-seconds an hour, less what a serial stage leaves idle. With
+about 24 items at the end (cells, arrays, blocks, and the fault copies that rebuild and check a cell or an
+array), that is about 150 CPU-seconds an item for the 40-minute goal and 250 for the limit, every stage counted:
+layout, extraction, characterisation, tests and sign-off. An issue that adds an item states the CPU-seconds
+that it adds, measured.
+
+Every stage of `make check` runs through `python3 -m stelvo.stages run NAME -- COMMAND`, which appends its wall
+and CPU seconds and its count of ngspice runs to build/stages.tsv. The count comes from a small ngspice wrapper
+placed first on PATH for that stage. signoff is never wrapped: its runs are counted from the command lines that
+it keeps in build/signoff/stelvo, and its time is split by check with signoff's own seconds from report.json.
+`make check` prints the table at its end and repeats signoff's verdict as its last line. It reads like this:
+
+| column | meaning |
+|---|---|
+| ran | how many times the stage ran (char runs three commands) |
+| wall s, CPU s | elapsed and user plus system seconds of the stage's processes |
+| CPU/wall | near 2 on a 2-core machine where a stage keeps both cores busy, near 1 where it runs serially |
+| ngspice | ngspice runs of the stage; `-` where nothing was counted |
+
+signoff runs its checks side by side, so the walls of its checks overlap and do not add up to its own row. A
+figure that could not be read is shown as `-`, and one estimated from file times is marked. The table fails
+`make check` when a stage is missing or its record is garbled.
+
+benchmarks/time_ci.sh runs `.ci/run` on a fresh clone of the current commit, pinned to two cores (`taskset -c
+0,1`) with an empty HOME, and prints its wall and CPU time and the stage table.
 
 ## Layout of the repository
 
@@ -80,7 +106,8 @@ empty HOME.
 - stelvo/: spec reader, template and its checks, layout generators (one per cell and array), the arrays'
   netlist and LEF writer (stelvo/arrays.py), the block composer (stelvo/composer.py), LEF writer, netlist export,
   a small bench runner (stelvo/benchrun.py), the datasheet writer, the KLayout LVS verdict
-  (stelvo/lvs_klayout.py), the port-direction check (stelvo/port_directions.py) and the Python package set-up.
+  (stelvo/lvs_klayout.py), the port-direction check (stelvo/port_directions.py), the stage table
+  (stelvo/stages.py) and the Python package set-up. stelvo/char/ is the characteriser.
 - benches/: the signoff benches (plain ngspice decks that print `name = value`): bias_ref, latch_levels,
   mux2_levels, buf_t1_levels, mux2_chain, bias_startup, vee_sense, and abut_current and stack_current, the
   arrays' VCC current with every input held. benches/dev/ holds the design decks of stv_bias. The
@@ -95,7 +122,8 @@ empty HOME.
   stelvo/liberty.py and stelvo/verilog.py from stelvo/char's results (`make char-commit`).
 - tests/: pytest; tests/cases/ holds the project's own test inputs, tests/faults/ the planted faults (patches
   that signoff's faults check and the tests apply to a copy).
-- docs/: template, review table, datasheets, the stv_bias design note, the composer.
+- docs/: template, review table, datasheets, the stv_bias design note, the composer, the characterisation decks.
+- benchmarks/: time_ci.sh times .ci/run on two cores; time_char.sh times `make char`.
 - signoff/stelvo.cells.toml: the cells, benches and project rows that both configurations share.
 
 ## Release
