@@ -2,7 +2,7 @@ stack_current: VCC current of the stv_stack array, every input held, settled fro
 * stv_stack (stelvo/cells/stv_stack.py) joins every slice's inputs into four ports by type and sense: T1 and T1_N
 * (CK, S and their complements), T2 and T2_N (D, A, B and theirs). Its stv_bias cells drive the one VBIAS line
 * together. T1 sits low and T2 high, so every latch is transparent with D = 1 and every stv_mux2 passes A = 1.
-* One transient from power-up with uic, as in the levels benches: the DC operating point of the extracted array
+* One transient from power-up with uic: the DC operating point of the extracted array
 * failed at ss_cold, 1.50 V (gmin and source stepping, `make cold` in the issue "Use case 1, abutment"). Every
 * supply and input level ramps from 0 V in ramp_time, and the stv_bias cells start themselves.
 * Prints current_ua, the current into the array's VCC at stop_time, and current_drift_ua, its change from

@@ -69,7 +69,7 @@ user=$(field 'User time (seconds)')
 system=$(field 'System time (seconds)')
 wall=$(field 'Elapsed (wall clock) time (h:mm:ss or m:ss)')
 if [ -n "$user" ] && [ -n "$system" ] && [ -n "$wall" ]; then
-  cpu=$(awk -v user="$user" -v system="$system" 'BEGIN { printf "%.0f", user + system }')
+  cpu=$(awk -v user_s="$user" -v system_s="$system" 'BEGIN { printf "%.0f", user_s + system_s }')
   echo ".ci/run: exit $status, wall $wall, CPU $cpu s (user $user s, system $system s)"
 else
   echo "time_ci: no timing in $timing" >&2

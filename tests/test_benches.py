@@ -17,6 +17,7 @@ import math
 import pathlib
 import re
 import subprocess
+import tomllib
 
 import pytest
 
@@ -445,3 +446,10 @@ def test_every_started_node_is_a_net(bench, netlist_dir):
 def test_a_misspelt_started_node_is_found(netlist_dir):
     text = (BENCHES / "mux2_levels.sp").read_text().replace("v(xbias.ot)", "v(xbias.out_typo)")
     assert missing_start_nodes(text, [netlist_dir]) == [f"xbias.out_typo in {netlist_dir}"]
+
+
+def test_every_node_that_the_fixture_starts_is_a_net(netlist_dir):
+    fixture = tomllib.loads((ROOT / "signoff" / "stelvo.cells.toml").read_text())["library"]["fixture"]
+    text = "fixture\n" + fixture
+    assert started_nodes(text), "the fixture starts no node"
+    assert missing_start_nodes(text, [netlist_dir, ROOT / "build" / "extracted"]) == []
