@@ -1,7 +1,8 @@
 # Stelvo review table
 
-One row per finding of "Design review of the Stelvo plan" (its first table, and its section "Review of the
-first results"), naming the test or run that shows its fix and the result. A finding whose fix a later issue
+One row per finding of "Design review of the Stelvo plan" (its first table, its section "Review of the first
+results", and the rows answered so far of its section "Review of the plan after 76a176c"), naming the test or
+run that shows its fix and the result. A finding whose fix a later issue
 builds says so; its part stands in signoff/pending. The second review's cases are in doc/design_review.rst, and
 the parts that the issue "Use case 1, proof" added are at the end.
 
@@ -91,3 +92,21 @@ signoff/pending).
 | planted faults | [[fault]] bias_nbulay_at_vcc_edge (drc:stv_stack) and buf_t1_salblock_at_side (drc:stv_abut) | both caught in .ci/run on a fresh clone of 1d54897: NBL.b once in stv_stack, Sal.b 8 times in stv_abut |
 | the array bench against a second simulation | tests/test_arrays.py: stack_current (settled from power-up) against an operating point, schematic netlists, tt, 1.50 V | within 0.5 %. On the extracted stv_abut the settled current of .ci/run on 1d54897 (40,303.0 uA at tt, 1.50 V; 36,449.5 uA at ss) agrees within 0.005 % with the operating point of .ci/run on 1b56e57 (40,301.4 and 36,449.5 uA) |
 | the composer's pin-type rule | tests/test_composer.py: type II outputs into CK and S, type I outputs into D, A and B, equal types, unknown cells, pins and instances, both orders | passes in .ci/run on a fresh clone of 1d54897 |
+
+## Review of the plan after 76a176c
+
+The rows of that review that this project has answered so far. The others (M1, M3, U1, U2, U3, U5) belong to
+later issues and stand in signoff/pending where they are not built.
+
+| id | finding | fix | test or run | result |
+|---|---|---|---|---|
+| M2 | CI does not fit 2 cores: 1 h 11 min 25 s and 7,879 CPU-s at 76a176c | the stage table; one stv_bias a characterisation deck, each instance seeing its output impedance, events 1 ns apart; the levels benches from a held operating point; `make extract` of the characterised cells only; pytest over the cores, no test repeating a run | benchmarks/time_ci.sh on 72290bf: .ci/run on a fresh clone, `taskset -c 0,1`, empty HOME | green in 26 min 27 s, 2,918 CPU-s (2,860 user, 58 system). Stages, wall / CPU s / ngspice runs: char 221.6 / 433.3 / 78 (23.3 min wall before), pytest 275.8 / 411.5 / 87 (8.5 min before), lvs-klayout 14.8 / 27.3, signoff 1,057.6 / 2,028.0 / 252 (39 min before), the build stages 8 s together. signoff's checks, wall: spec 734.5 s, logic 491.3, arcs 439.6, faults 321.6, lvs 156.4, pex 156.3, drc 126.5. The arrays' growth is the next issue's |
+| U4 | the CI budget left out serial stages and fault copies | about 150 CPU-s an item for the goal and 250 for the limit, fault copies counted (README, "CI and its budget"); every stage reports its CPU/wall | the stage table of the same run | 14 items (4 cells, 2 arrays, 8 faults): 208 CPU-s an item, inside the limit and above the goal. CPU/wall on 2 cores: char 1.96, signoff 1.92, lvs-klayout 1.85, pytest 1.49, 1.84 overall. The characteriser spends 144 CPU-s a logic cell (433 s for three cells at tt and ss) |
+
+## Repair: CI within its budget
+
+| part | test or run | result |
+|---|---|---|
+| one stv_bias a characterisation deck (docs/characterisation.md) | tests/test_bias_port.py: the fit against hand pairs and garbled output; the AC deck against a known 1.5 kOhm and 0.2 pF in ngspice; each cell's heaviest grid point (150 ps, 30 fF, tt) from `make char` against a deck with one stv_bias per instance, delays within 1 % or 0.3 ps; signoff's arcs check | the fitted port is 1,595 Ohm and 0.195 pF at tt, 2,119 Ohm and 0.197 pF at ss. `signoff run --only arcs,liberty,logic` on the Liberty of this characteriser (8-core machine, while the change was made): 344 of 344 arcs items, 28 of 28 logic and 41 of 41 liberty. Before the port was added, a plain shared VBIAS failed one energy item (stv_latch D to Q at tt, 27.82 against 10.81 fJ) and moved the select arcs of stv_mux2 by up to 3.3 ps at ss, 150 ps, 30 fF |
+| leakage is the cell's own | the fixture of signoff/stelvo.cells.toml puts stv_bias on a source of its own, as the characteriser does; its start values come with it | the leakage row of signoff/pending is gone: every leakage item passed in the same arcs run (stv_latch 1.230 mW at tt). Without start values for stv_bias, signoff's leakage deck found no operating point for stv_latch and stv_mux2 at ff_cold (`make cold` on 72290bf) and settled 7 % low at ss_cold; with them, the twelve leakage decks of tt, ss, ss_cold and ff_cold, rerun in ngspice outside signoff, converged to the Liberty's figures, and `make cold` on 7b3f895 passed 474 of 474 arcs items and ended SIGNOFF OPEN, every open item in signoff/pending |
+| the levels benches from a held start | tests/test_levels_extremes.py: the latch bench against the old power-up deck at ss, 1.35 V, every per-state figure within 0.1; a case with a holding latch started in the wrong state fails latch_swing and latch_swing_mismatch_least; tests/test_benches.py: every node that a bench or the fixture starts is a net of the netlists | on the extracted netlists at tt, ss, ss_cold and ff_cold, every figure within 0.03 mV and 0.03 uA of the power-up decks (signoff sim, while the change was made). The 180 mismatch samples at tt took 136 s of run time instead of about 2,230 s, and every sample reached its states |
