@@ -100,7 +100,7 @@ later issues and stand in signoff/pending where they are not built.
 
 | id | finding | fix | test or run | result |
 |---|---|---|---|---|
-| M2 | CI does not fit 2 cores: 1 h 11 min 25 s and 7,879 CPU-s at 76a176c | the stage table; one stv_bias a characterisation deck, each instance seeing its output impedance, events 1 ns apart; the levels benches from a held operating point; `make extract` of the characterised cells only; pytest over the cores, no test repeating a run | benchmarks/time_ci.sh on 72290bf: .ci/run on a fresh clone, `taskset -c 0,1`, empty HOME | green in 26 min 27 s, 2,918 CPU-s (2,860 user, 58 system). Stages, wall / CPU s / ngspice runs: char 221.6 / 433.3 / 78 (23.3 min wall before), pytest 275.8 / 411.5 / 87 (8.5 min before), lvs-klayout 14.8 / 27.3, signoff 1,057.6 / 2,028.0 / 252 (39 min before), the build stages 8 s together. signoff's checks, wall: spec 734.5 s, logic 491.3, arcs 439.6, faults 321.6, lvs 156.4, pex 156.3, drc 126.5. The arrays' growth is the next issue's |
+| M2 | CI does not fit 2 cores: 1 h 11 min 25 s and 7,879 CPU-s at 76a176c | the stage table; one stv_bias a characterisation deck, each instance seeing its output impedance, events 1 ns apart; the levels benches from a held operating point; `make extract` of the characterised cells only; pytest over the cores, no test repeating a run | benchmarks/time_ci.sh on 72290bf: .ci/run on a fresh clone, `taskset -c 0,1`, empty HOME | green in 26 min 27 s, 2,918 CPU-s (2,860 user, 58 system). Stages, wall / CPU s / ngspice runs: char 221.6 / 433.3 / 78 (23.3 min wall before), pytest 275.8 / 411.5 / 87 (8.5 min before), lvs-klayout 14.8 / 27.3, signoff 1,057.6 / 2,028.0 / 252 (39 min before), the build stages 8 s together. signoff's checks, wall: spec 734.5 s, logic 491.3, arcs 439.6, faults 321.6, lvs 156.4, pex 156.3, drc 126.5. The arrays' growth is the next issue's. The same command on 1a04f07, which adds the fixture's start values, with other work on the remaining six cores: green in 31 min 18 s, 3,498 CPU-s, of which signoff 2,575 (logic 616 s and arcs 675 s of wall); the cause of the difference was not isolated |
 | U4 | the CI budget left out serial stages and fault copies | about 150 CPU-s an item for the goal and 250 for the limit, fault copies counted (README, "CI and its budget"); every stage reports its CPU/wall | the stage table of the same run | 14 items (4 cells, 2 arrays, 8 faults): 208 CPU-s an item, inside the limit and above the goal. CPU/wall on 2 cores: char 1.96, signoff 1.92, lvs-klayout 1.85, pytest 1.49, 1.84 overall. The characteriser spends 144 CPU-s a logic cell (433 s for three cells at tt and ss) |
 
 ## Repair: CI within its budget
