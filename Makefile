@@ -2,8 +2,10 @@ SHELL := /bin/bash
 # Stelvo: `make` builds the library views; `make check` runs the tests and the sign-off.
 PYTHON ?= python3
 CELLS := stv_latch stv_mux2 stv_buf_t1 stv_bias
-# The abutment arrays of every slice (stelvo/arrays.py), listed as cells under signoff.
+# The abutment arrays of every slice (stelvo/arrays.py), listed as cells under signoff. They grow linearly with the
+# slice count. The ordered-pair array grows with its square, so only `make abut-all` builds and checks it.
 ARRAYS := stv_abut stv_stack
+RELEASE_ARRAYS := stv_abut_all
 # The cells with logic, which have Liberty and Verilog (stv_bias has a bench instead).
 LOGIC_CELLS := stv_latch stv_mux2 stv_buf_t1
 CHAR_WORKERS ?= $(shell nproc)
@@ -17,8 +19,8 @@ LVS_KLAYOUT = $(PYTHON) -m stelvo.lvs_klayout --workers $(CHAR_WORKERS) $(CELLS)
 PORT_DIRECTIONS = $(PYTHON) -m stelvo.port_directions $(CELLS)
 PYTEST = $(PYTHON) -m pytest -q -n $(TEST_WORKERS)
 
-.PHONY: all python-packages netlists layout arrays lef lef-commit extract char char-cold char-commit test signoff cold check \
-	reset-stages clean datasheets lvs-klayout port-directions FORCE
+.PHONY: all python-packages netlists layout arrays lef lef-commit extract char char-cold char-commit test signoff \
+	cold abut-all check reset-stages clean datasheets lvs-klayout port-directions FORCE
 
 all: python-packages netlists layout arrays lef char
 
@@ -95,6 +97,14 @@ signoff:
 cold: char-cold
 	mkdir -p build/signoff
 	signoff run signoff/stelvo_cold.toml 2>&1 | tee build/signoff/stelvo_cold.out; exit $${PIPESTATUS[0]}
+
+# Every ordered pair of slices side by side (stv_abut_all) beside the cells of CI, at tt and ss; outside CI
+# (signoff/stelvo_abut.toml).
+abut-all: extract
+	$(PYTHON) -m stelvo.generate --out build/gds $(RELEASE_ARRAYS)
+	$(PYTHON) -m stelvo.arrays --gds build/gds --netlist build/netlist --lef build/arrays $(RELEASE_ARRAYS)
+	mkdir -p build/signoff
+	signoff run signoff/stelvo_abut.toml 2>&1 | tee build/signoff/stelvo_abut.out; exit $${PIPESTATUS[0]}
 
 # The stages after `all` call their tools directly: a sub-make would build the netlists and layouts again. The
 # stage table comes last, then signoff's verdict again; make check fails on a failed sign-off and on a stage

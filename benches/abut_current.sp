@@ -2,6 +2,7 @@ abut_current: VCC current of the stv_abut array, every input held, settled from 
 * stv_abut (stelvo/cells/stv_abut.py) joins every slice's inputs into four ports by type and sense: T1 and T1_N
 * (CK, S and their complements), T2 and T2_N (D, A, B and theirs). Its stv_bias cells drive the one VBIAS line
 * together. T1 sits low and T2 high, so every latch is transparent with D = 1 and every stv_mux2 passes A = 1.
+* benches/abut_all_current.sp is this deck on stv_abut_all, for a release.
 * One transient from power-up with uic: the DC operating point of the extracted array
 * failed at ss_cold, 1.50 V (gmin and source stepping, `make cold` in the issue "Use case 1, abutment"). Every
 * supply and input level ramps from 0 V in ramp_time, and the stv_bias cells start themselves.
@@ -24,8 +25,8 @@ VT1N t1n 0 PWL(0 0 {ramp_time} {vdd - type1_high_below})
 VT2 t2 0 PWL(0 0 {ramp_time} {vdd - type2_high_below})
 VT2N t2n 0 PWL(0 0 {ramp_time} {vdd - type2_low_below})
 xdut vcc vee vbias t1 t1n t2 t2n stv_abut
-* The KLU matrix solver: a run of the extracted stv_abut at ss_cold, 1.50 V took 142 s with it and 199 s with
-* ngspice's default one.
+* The KLU matrix solver: a run of the extracted ordered-pair array (stv_abut_all) at ss_cold, 1.50 V took 142 s
+* with it and 199 s with ngspice's default one.
 .option klu
 
 .control

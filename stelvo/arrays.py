@@ -2,9 +2,9 @@
 
     python3 -m stelvo.arrays --gds build/gds --netlist build/netlist --lef build/arrays [ARRAY ...]
 
-The layout comes from `python3 -m stelvo.generate` (stelvo/cells/stv_abut.py and stv_stack.py), which builds
-every slice into the array's own layout and places it. This module writes the array's schematic netlist from
-the slices' xschem netlists and its LEF from its GDS, and counts its junctions.
+The layout comes from `python3 -m stelvo.generate` (stelvo/cells/stv_abut.py, stv_stack.py and
+stv_abut_all.py), which builds every slice into the array's own layout and places it. This module writes the
+array's schematic netlist from the slices' xschem netlists and its LEF from its GDS, and counts its junctions.
 """
 import argparse
 import dataclasses
@@ -40,16 +40,30 @@ class Placement:
 
 
 def slices(data):
-    """Every slice of the library, in the spec file's order."""
-    return list(data["cells"])
+    """Every slice of the library, in the spec file's order; each slice that stelvo/generate.py draws must be
+    listed there, or no array would place it."""
+    names = list(data["cells"])
+    missing = [name for name in generate.SLICES if name not in names]
+    if missing:
+        raise ArrayError(f"slices missing from the cell list of spec/electrical.toml, so no array would place "
+                         f"them: {', '.join(missing)}")
+    unknown = [name for name in names if name not in generate.SLICES]
+    if unknown:
+        raise ArrayError(f"cells of spec/electrical.toml that stelvo/generate.py draws as no slice: "
+                         f"{', '.join(unknown)}")
+    return names
 
 
-def check_slices(slices, widths):
+def check_names(slices):
     if not slices:
         raise ArrayError("no slices to place")
     repeated = sorted({name for name in slices if slices.count(name) > 1})
     if repeated:
         raise ArrayError(f"slices named twice: {', '.join(repeated)}")
+
+
+def check_slices(slices, widths):
+    check_names(slices)
     for name in slices:
         width = widths.get(name)
         if width is None:
@@ -75,6 +89,16 @@ def signal_inputs(cell_spec):
 
 
 # --- layout ---------------------------------------------------------------------------------------------------
+
+def lay_out(order, widths):
+    """[Placement] of [(cell, mirrored)] side by side in row 0, from x = 0."""
+    found = []
+    x = 0.0
+    for cell, mirrored in order:
+        found.append(Placement(f"x{len(found)}", cell, x, 0, flip_x=mirrored))
+        x = round(x + widths[cell], 3)
+    return found
+
 
 def transform(placement, width, height):
     """The placement's transformation of a slice of this size: mirrored in place, then moved to its x and row."""
@@ -188,6 +212,18 @@ def side_junctions(placements, widths):
             if abs(left.x + widths[left.cell] - right.x) < 1e-6:
                 found.append(((left.cell, left.flip_x), (right.cell, right.flip_x)))
     return found
+
+
+def junction_key(left, right):
+    """One name for a side junction and its mirror image, which puts the same two edges together."""
+    mirror = ((right[0], not right[1]), (left[0], not left[1]))
+    return min((left, right), mirror)
+
+
+def missing_junctions(found, wanted):
+    """The junctions of `wanted` that `found` lacks, either way round."""
+    present = {junction_key(left, right) for left, right in found}
+    return [(left, right) for left, right in wanted if junction_key(left, right) not in present]
 
 
 def rail_junctions(placements, widths):

@@ -13,8 +13,9 @@ from stelvo import template as slice_template
 from stelvo.layout import draw
 
 SLICES = ("stv_bias", "stv_latch", "stv_mux2", "stv_buf_t1")
-# The abutment arrays (stelvo/arrays.py), a whole number of slice rows tall.
-ARRAYS = ("stv_abut", "stv_stack")
+# The abutment arrays (stelvo/arrays.py), a whole number of slice rows tall. stv_abut_all is checked only at a
+# release (signoff/stelvo_abut.toml).
+ARRAYS = ("stv_abut", "stv_stack", "stv_abut_all")
 CELLS = SLICES + ARRAYS
 DBU = 0.001
 

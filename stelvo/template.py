@@ -4,6 +4,7 @@ Every cell is a slice of one height. This module gives the template's geometry f
 and checks a built GDS and LEF against it.
 """
 import dataclasses
+import re
 
 from stelvo import spec
 
@@ -14,10 +15,21 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "nSD:block": (7, 21), "PWell:block": (46, 21), "TRANS": (26, 0), "PolyRes": (128, 0),
     "Metal1.pin": (8, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2), "Metal5.pin": (67, 2),
     "Metal1.text": (8, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25), "Metal5.text": (67, 25),
     "prBoundary": (189, 0),
 }
+# Layers of the kit's devices that no spacing rule of the kit's deck holds against another slice's shapes.
+# Activ:mask, EmWind and HeatTrans lie inside an npn13G2's TRANS. Substrate and HeatRes mark a tap and an rppd.
+MARKERS = {
+    "Activ:mask": (1, 20), "GatPoly.pin": (5, 2), "Metal2.pin": (10, 2), "NWell.pin": (31, 2), "EmWind": (33, 0),
+    "Substrate": (40, 0), "HeatTrans": (51, 0), "HeatRes": (52, 0), "TEXT": (63, 0),
+}
+# Layers of the clearance table that the kit's deck derives from drawn ones, with the layer each lies in.
+DERIVED = {"N+Activ": "Activ", "ContBar": "Cont"}
+WIDE_METAL = re.compile(r"(Metal[1-5]|TopMetal[12]) wider than ([0-9]+(?:\.[0-9]+)?) um")
+BENT_METAL = re.compile(r"(Metal[1-5]) bent at 45 degrees")
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 # The via between a metal and the next one up.
 VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -45,6 +57,7 @@ class Template:
     rail_pad_layer: str
     rail_pad_pitch: float
     edge_clearance: dict
+    well_rail: float
 
     def vee_band(self):
         """(y0, y1) of the VEE rail."""
@@ -101,7 +114,28 @@ def load(path=spec.DEFAULT_PATH):
         pin_track_first=t["pin_track_first_um"], pin_track_pitch=t["pin_track_pitch_um"],
         obs_layers=tuple(t["obs_layers"]), rail_pad_layer=t["rail_pad_layer"],
         rail_pad_pitch=t["rail_pad_pitch_um"], edge_clearance=edge_clearance(t["edge_clearance_um"]),
+        well_rail=well_rail(t),
     )
+
+
+def well_rail(table):
+    value = table.get("well_rail_um")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise spec.SpecError(f"template.well_rail_um is missing or garbled: {value!r}")
+    return float(value)
+
+
+def base_layer(name):
+    """The drawn layer that an entry of the clearance table lies in: itself, or the layer it is derived from."""
+    if name in LAYERS:
+        return name
+    if name in DERIVED:
+        return DERIVED[name]
+    for pattern in (WIDE_METAL, BENT_METAL):
+        match = pattern.fullmatch(name)
+        if match:
+            return match.group(1)
+    return None
 
 
 def edge_clearance(table):
@@ -109,7 +143,7 @@ def edge_clearance(table):
     is an error."""
     result = {}
     for layer, value in table.items():
-        if layer not in LAYERS:
+        if base_layer(layer) is None:
             raise spec.SpecError(f"template.edge_clearance_um names {layer!r}, which is no layer of the template")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise spec.SpecError(f"template.edge_clearance_um.{layer} has a garbled value {value!r}")

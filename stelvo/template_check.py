@@ -142,30 +142,164 @@ def shared_bands(tpl, width, dbu):
     return shared
 
 
-def check_clearance(layout, cell, tpl, width, height):
-    """Each layer of the table keeps its clearance from all four edges, so that a neighbour abutting there, or a
-    row mirrored above or below, meets it at no less than the layer's spacing rule. What every slice draws alike
-    is the exception: a rail layer covers the top and bottom strips over the full width, and the rails and VBIAS
-    reach both sides."""
+CONT_SIZE = 0.16    # Cnt.a; any other Cont is a ContBar
+EDGES = ("bottom", "top", "left", "right")
+
+
+def n_activ(activ, nsd, psd, nsd_block):
+    """N+ Activ as the kit's deck derives it: Activ under nSD, or outside pSD and nSD:block."""
+    return (activ & nsd) + (activ - psd - nsd_block)
+
+
+class Layers:
+    """Merged regions of one cell by the names of the clearance table, derived layers included, each made once."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.cache = {}
+
+    def __getitem__(self, name):
+        if name not in self.cache:
+            self.cache[name] = self.make(name)
+        return self.cache[name]
+
+    def make(self, name):
+        if name in template.LAYERS:
+            return lef.layer_region(self.layout, self.cell, name)
+        if name == "N+Activ":
+            return n_activ(self["Activ"], self["nSD"], self["pSD"], self["nSD:block"])
+        if name == "ContBar":
+            square = to_dbu(CONT_SIZE, self.layout.dbu)
+            return self["Cont"].non_squares() + self["Cont"].with_area(square * square + 1, None, False)
+        wide = template.WIDE_METAL.fullmatch(name)
+        if wide:
+            # As the kit's deck finds wide metal; a line exactly this wide vanishes, so only wider ones stay.
+            half = to_dbu(float(wide.group(2)) / 2, self.layout.dbu)
+            return self[wide.group(1)].sized(-half).sized(half)
+        bent = template.BENT_METAL.fullmatch(name)
+        if bent:
+            metal = self[bent.group(1)]
+            diagonal = db.Edges([edge for edge in metal.edges().each() if edge.dx() != 0 and edge.dy() != 0])
+            return metal.interacting(diagonal)
+        raise KeyError(name)
+
+
+def check_clearance(layout, cell, tpl, width, height, layers=None):
+    """Each entry of the table keeps its clearance from all four edges, so that a neighbour abutting there, or a
+    row mirrored above or below, meets it at no less than the rules the entry serves. What every slice draws
+    alike is the exception: a rail layer covers the top and bottom strips over the full width, and the rails and
+    VBIAS reach both sides."""
     problems = []
     dbu = layout.dbu
+    layers = layers or Layers(layout, cell)
     shared = shared_bands(tpl, width, dbu)
-    for layer, clearance in tpl.edge_clearance.items():
-        region = lef.layer_region(layout, cell, layer)
-        for edge in ("bottom", "top", "left", "right"):
+    for name, clearance in tpl.edge_clearance.items():
+        base = template.base_layer(name)
+        region = layers[name]
+        for edge in EDGES:
             strip = band_box(*edge_strip(edge, clearance, width, height), dbu)
             inside = region & strip
-            if edge in ("bottom", "top") and layer in tpl.rail_layers:
-                if not (strip - inside).is_empty():
-                    problems.append(f"{layer} rail does not cover the {clearance} um next to the {edge} edge "
+            if edge in ("bottom", "top") and base in tpl.rail_layers:
+                # A rail layer's wide and bent parts at these edges are the rail itself.
+                if name == base and not (strip - inside).is_empty():
+                    problems.append(f"{name} rail does not cover the {clearance} um next to the {edge} edge "
                                     f"over the full width")
                 continue
-            inside -= shared.get(layer, db.Region())
+            inside -= shared.get(base, db.Region())
             if inside.is_empty():
                 continue
             box = inside.bbox().to_dtype(dbu)
-            problems.append(f"{layer} comes {distance_from(edge, box, width, height):.3f} um from the {edge} edge at "
+            problems.append(f"{name} comes {distance_from(edge, box, width, height):.3f} um from the {edge} edge at "
                             f"{box}; a neighbour there needs at least {clearance} um")
+    return problems
+
+
+def edge_rail(edge):
+    return "VEE" if edge == "bottom" else "VCC"
+
+
+def check_well_rails(layout, cell, tpl, width, height, layers=None):
+    """Every NWell or nBuLay within tpl.well_rail of an edge is on that edge's rail, VCC at the top and the
+    sides and VEE at the bottom, so that wells meeting across a junction are on one net (NW.b1, NBL.c, NBL.d)."""
+    dbu = layout.dbu
+    layers = layers or Layers(layout, cell)
+    near = []
+    for name in ("NWell", "nBuLay"):
+        for edge in EDGES:
+            strip = band_box(*edge_strip(edge, tpl.well_rail, width, height), dbu)
+            wells = layers[name].overlapping(strip)
+            if not wells.is_empty():
+                near.append((name, edge, wells))
+    if not near:
+        return []
+    nets = RailNets(layout, cell, tpl, width)
+    problems = []
+    for name, edge, wells in near:
+        rail = edge_rail(edge)
+        stray = wells - nets.shapes(rail, name)
+        for polygon in stray.each():
+            box = polygon.bbox().to_dtype(dbu)
+            problems.append(f"{name} at {box} lies within {tpl.well_rail} um of the {edge} edge and is not on "
+                            f"{rail}")
+    return problems
+
+
+class RailNets:
+    """The nets of the VCC and VEE rails, traced in a flat copy of the cell from the rail Metal1 down through the
+    vias, Metal5 to Metal1, Cont and ntap to NWell and nBuLay.
+
+    The tracing leaves out GatPoly and the source and drain Activ, which the kit's deck also joins, so a well that
+    reaches its rail only through a gate wire or a transistor counts as off the rail."""
+
+    CHAIN = ("Metal5", "Via4", "Metal4", "Via3", "Metal3", "Via2", "Metal2", "Via1", "Metal1", "Cont", "ntap",
+             "NWell", "nBuLay")
+
+    def __init__(self, layout, cell, tpl, width):
+        flat = db.Layout()
+        flat.dbu = layout.dbu
+        top = flat.create_cell(cell.name)
+        top.copy_tree(cell)
+        top.flatten(True)
+        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
+        self.regions = {}
+        for name in [name for name in self.CHAIN if name != "ntap"] + ["Activ", "nSD", "pSD", "nSD:block"]:
+            self.regions[name] = self.extractor.make_layer(flat.layer(*template.LAYERS[name]), name)
+        regions = self.regions
+        regions["ntap"] = n_activ(regions["Activ"], regions["nSD"], regions["pSD"], regions["nSD:block"])
+        regions["ntap"] &= regions["NWell"]
+        self.extractor.register(regions["ntap"], "ntap")
+
+        for name in self.CHAIN:
+            self.extractor.connect(regions[name])
+        for upper, lower in zip(self.CHAIN, self.CHAIN[1:]):
+            self.extractor.connect(regions[upper], regions[lower])
+        self.extractor.extract_netlist()
+
+        middle = {"VEE": sum(tpl.vee_band()) / 2, "VCC": sum(tpl.vcc_band()) / 2}
+        self.nets = {rail: self.extractor.probe_net(regions["Metal1"], db.DPoint(width / 2, y))
+                     for rail, y in middle.items()}
+
+    def shapes(self, rail, name):
+        """The shapes of one layer on a rail's net; none if the rail is missing."""
+        net = self.nets[rail]
+        if net is None:
+            return db.Region()
+        return self.extractor.shapes_of_net(net, self.regions[name], True)
+
+
+def check_known_layers(layout, cell, tpl):
+    """Every layer drawn is in the clearance table, a pin or label layer of the template, or a marker that no
+    rule between slices reads; a layer the table does not know could meet a neighbour unchecked."""
+    known = {template.LAYERS[template.base_layer(name)] for name in tpl.edge_clearance}
+    known |= {numbers for name, numbers in template.LAYERS.items() if name.endswith((".pin", ".text"))}
+    known |= {template.LAYERS["prBoundary"]} | set(template.MARKERS.values())
+    problems = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in known or cell.begin_shapes_rec(index).at_end():
+            continue
+        problems.append(f"layer {info.layer}/{info.datatype} is drawn but in no row of the clearance table")
     return problems
 
 
@@ -285,7 +419,10 @@ def check_gds(path, data=None):
     problems += check_rails(layout, cell, tpl, width)
     problems += check_vbias(layout, cell, tpl, width)
     problems += check_substrate_strip(layout, cell, tpl, width)
-    problems += check_clearance(layout, cell, tpl, width, height)
+    layers = Layers(layout, cell)
+    problems += check_clearance(layout, cell, tpl, width, height, layers)
+    problems += check_well_rails(layout, cell, tpl, width, height, layers)
+    problems += check_known_layers(layout, cell, tpl)
     problems += check_pins(layout, cell, tpl, cell_spec)
     problems += check_metal4(layout, cell, tpl, width)
     return [f"{pathlib.Path(path).name}: {p}" for p in problems]

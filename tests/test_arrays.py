@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from stelvo import array_current, arrays, benchrun, composer, generate, lef, runlog, spec, template, template_check
-from stelvo.cells import stv_abut, stv_stack
+from stelvo.cells import stv_abut, stv_abut_all, stv_stack
 
 DATA = spec.load()
 ROOT = spec.ROOT
@@ -18,12 +18,63 @@ def adjacent(placements, widths):
     return arrays.side_junctions(placements, widths)
 
 
+def made_up(count):
+    """A library of `count` slices that no generator knows, of unequal widths on the pitch."""
+    names = [f"slice{i}" for i in range(count)]
+    return names, {name: 0.48 * (i + 2) for i, name in enumerate(names)}
+
+
 # placements
 
+@pytest.mark.parametrize("count", [4, 5, 16])
+def test_abut_has_four_junctions_a_slice(count):
+    # README, arrays: 4n junctions and 4n + 1 slices in one row, each junction a wanted one and none twice.
+    names, widths = made_up(count)
+    plan = stv_abut.plan(names)
+    assert len(plan) == 4 * count + 1
+    placed = stv_abut.placements(names, widths)
+    assert [(p.cell, p.flip_x) for p in placed] == plan
+    side = adjacent(placed, widths)
+    assert len(side) == 4 * count
+    assert len({arrays.junction_key(left, right) for left, right in side}) == 4 * count
+    assert arrays.missing_junctions(side, stv_abut.wanted(names)) == []
+    assert len(stv_abut.wanted(names)) == stv_abut.JUNCTIONS_PER_SLICE * count
+
+
+def test_abut_plan_of_the_library():
+    plan = stv_abut.plan(["stv_latch", "stv_mux2", "stv_buf_t1", "stv_bias"])
+    mark = {False: "", True: "~"}
+    assert " ".join(cell.removeprefix("stv_") + mark[mirrored] for cell, mirrored in plan) == (
+        "latch~ latch latch mux2~ mux2 mux2 buf_t1~ buf_t1 buf_t1 bias~ bias bias latch~ bias~ buf_t1~ mux2~ latch~")
+
+
+def test_abut_meets_each_slice_four_ways():
+    placed = stv_abut.placements(["a", "b", "c"], WIDTHS)
+    keys = {arrays.junction_key(left, right) for left, right in adjacent(placed, WIDTHS)}
+    for cell, after in (("a", "b"), ("b", "c"), ("c", "a")):
+        assert arrays.junction_key((cell, False), (cell, False)) in keys, f"{cell} beside itself"
+        assert arrays.junction_key((cell, True), (cell, False)) in keys, f"{cell} beside its mirror image"
+        assert arrays.junction_key((cell, False), (after, False)) in keys, f"{cell} beside {after}"
+        assert arrays.junction_key((cell, False), (after, True)) in keys, f"{cell} beside {after} mirrored"
+
+
+def test_a_slice_left_out_of_the_row_leaves_its_junctions_missing():
+    placed = stv_abut.placements(["a", "b"], WIDTHS)
+    missing = arrays.missing_junctions(adjacent(placed, WIDTHS), stv_abut.wanted(["a", "b", "c"]))
+    assert missing and all("c" in (left[0], right[0]) for left, right in missing)
+
+
+def test_junction_key_takes_a_junction_and_its_mirror_image_as_one():
+    assert arrays.junction_key(("a", False), ("b", True)) == arrays.junction_key(("b", False), ("a", True))
+    assert arrays.junction_key(("a", False), ("b", False)) == arrays.junction_key(("b", True), ("a", True))
+    assert arrays.junction_key(("a", False), ("b", False)) != arrays.junction_key(("b", False), ("a", False))
+    assert arrays.junction_key(("a", True), ("a", False)) != arrays.junction_key(("a", False), ("a", True))
+
+
 @pytest.mark.parametrize("count", [1, 2, 3])
-def test_abut_holds_every_ordered_pair_both_ways(count):
+def test_abut_all_holds_every_ordered_pair_both_ways(count):
     slices = list(WIDTHS)[:count]
-    placed = stv_abut.placements(slices, WIDTHS)
+    placed = stv_abut_all.placements(slices, WIDTHS)
     assert len(placed) == 4 * count * count
     pairs = [(placed[i], placed[i + 1]) for i in range(0, len(placed), 2)]
     found = sorted((left.cell, right.cell, right.flip_x) for left, right in pairs)
@@ -33,11 +84,20 @@ def test_abut_holds_every_ordered_pair_both_ways(count):
     assert all(not left.flip_x and not left.flip_y and not right.flip_y for left, right in pairs)
 
 
-def test_a_slice_added_adds_its_pairs_and_rows():
-    before_abut = stv_abut.placements(["a", "b"], WIDTHS)
-    after_abut = stv_abut.placements(["a", "b", "c"], WIDTHS)
-    assert len(after_abut) - len(before_abut) == 4 * 9 - 4 * 4
-    assert {p.cell for p in after_abut} == {"a", "b", "c"}
+@pytest.mark.parametrize("count", [4, 5, 16])
+def test_abut_all_junction_count(count):
+    # README, arrays: 2n^2 ordered pairs both ways, 4n^2 slices and 4n^2 - 1 junctions in one row.
+    names, widths = made_up(count)
+    assert len(stv_abut_all.plan(names)) == 4 * count * count
+    assert len(adjacent(stv_abut_all.placements(names, widths), widths)) == 4 * count * count - 1
+
+
+def test_a_slice_added_adds_its_junctions_and_rows():
+    assert len(stv_abut.plan(["a", "b", "c"])) - len(stv_abut.plan(["a", "b"])) == 4
+    before_all = stv_abut_all.placements(["a", "b"], WIDTHS)
+    after_all = stv_abut_all.placements(["a", "b", "c"], WIDTHS)
+    assert len(after_all) - len(before_all) == 4 * 9 - 4 * 4
+    assert {p.cell for p in after_all} == {"a", "b", "c"}
     before_stack = stv_stack.placements(["a", "b"], WIDTHS)
     after_stack = stv_stack.placements(["a", "b", "c"], WIDTHS)
     assert len(after_stack) - len(before_stack) == 3
@@ -45,11 +105,13 @@ def test_a_slice_added_adds_its_pairs_and_rows():
         assert sorted(p.cell for p in after_stack if p.row == row) == ["a", "b", "c"]
 
 
-def test_abut_slices_touch_and_the_row_is_their_sum():
-    placed = stv_abut.placements(["a", "b"], WIDTHS)
+@pytest.mark.parametrize("place", [stv_abut.placements, stv_abut_all.placements])
+def test_abut_slices_touch_and_the_row_is_their_sum(place):
+    placed = place(["a", "b"], WIDTHS)
     for left, right in zip(placed, placed[1:]):
         assert right.x == pytest.approx(left.x + WIDTHS[left.cell])
-    assert arrays.row_width(placed, WIDTHS) == pytest.approx(8 * (WIDTHS["a"] + WIDTHS["b"]))
+    assert arrays.row_width(placed, WIDTHS) == pytest.approx(sum(WIDTHS[p.cell] for p in placed))
+    assert all(p.row == 0 and not p.flip_y for p in placed)
 
 
 def test_stack_middle_row_is_mirrored_and_the_top_row_reversed():
@@ -61,7 +123,19 @@ def test_stack_middle_row_is_mirrored_and_the_top_row_reversed():
     assert arrays.row_flipped(placed, 3) == {0: False, 1: True, 2: False}
 
 
-@pytest.mark.parametrize("place", [stv_abut.placements, stv_stack.placements])
+@pytest.mark.parametrize("count", [4, 5, 16])
+def test_stack_grows_linearly(count):
+    # README, arrays: 3n slices, 3(n - 1) junctions side by side, n across VCC and at most 2n - 1 across VEE.
+    names, widths = made_up(count)
+    placed = stv_stack.placements(names, widths)
+    assert len(placed) == 3 * count
+    assert len(adjacent(placed, widths)) == 3 * (count - 1)
+    rail = arrays.rail_junctions(placed, widths)
+    assert rail[:count] == [(name, name) for name in names]
+    assert count <= len(rail) - count <= 2 * count - 1
+
+
+@pytest.mark.parametrize("place", [stv_abut.placements, stv_abut_all.placements, stv_stack.placements])
 @pytest.mark.parametrize("slices, widths, words", [
     ([], WIDTHS, "no slices to place"),
     (["a", "x"], WIDTHS, "no width for slice x"),
@@ -72,6 +146,26 @@ def test_stack_middle_row_is_mirrored_and_the_top_row_reversed():
 def test_bad_slice_lists_fail(place, slices, widths, words):
     with pytest.raises(arrays.ArrayError, match=words):
         place(slices, widths)
+
+
+@pytest.mark.parametrize("plan", [stv_abut.plan, stv_abut_all.plan, stv_abut.wanted])
+def test_bad_names_fail_the_plan(plan):
+    with pytest.raises(arrays.ArrayError, match="no slices to place"):
+        plan([])
+    with pytest.raises(arrays.ArrayError, match="slices named twice: b"):
+        plan(["a", "b", "b"])
+
+
+def test_a_slice_missing_from_the_spec_list_fails():
+    cells = {name: spec.cell(DATA, name) for name in arrays.slices(DATA)}
+    del cells["stv_buf_t1"]
+    with pytest.raises(arrays.ArrayError, match="slices missing from the cell list of spec/electrical.toml, so no "
+                                                "array would place them: stv_buf_t1"):
+        arrays.slices({"cells": cells})
+    cells["stv_buf_t1"] = {}
+    cells["stv_nokit"] = {}
+    with pytest.raises(arrays.ArrayError, match="draws as no slice: stv_nokit"):
+        arrays.slices({"cells": cells})
 
 
 def test_rows_of_unequal_width_or_mixed_mirroring_fail():
@@ -99,7 +193,7 @@ def test_a_mirrored_slice_stays_in_its_place(flip_x, flip_y):
 # junctions
 
 def test_junction_counts():
-    placed = stv_abut.placements(["a", "b", "c"], WIDTHS)
+    placed = stv_abut_all.placements(["a", "b", "c"], WIDTHS)
     side = adjacent(placed, WIDTHS)
     assert len(side) == 4 * 9 - 1
     mirrored_right = {(left[0], right[0]) for left, right in side if not left[1] and right[1]}
@@ -186,7 +280,7 @@ def built(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("name, rows", [("stv_abut", 1), ("stv_stack", 3)])
+@pytest.mark.parametrize("name, rows", [("stv_abut", 1), ("stv_stack", 3), ("stv_abut_all", 1)])
 def test_array_lef_has_every_port_and_covers_its_metal4(built, tmp_path, name, rows):
     out = tmp_path / f"{name}.lef"
     arrays.write_lef(built / f"{name}.gds", out, name)
@@ -230,14 +324,17 @@ def run_log(*values):
 
 
 def test_nominal_current_is_the_hand_sum():
-    # Every ordered pair of the four slices both ways: each slice 16 times, 16 x (800 + 800 + 400 + 481) uA.
+    # stv_abut places each of the four slices four times and its first, stv_latch, once more:
+    # 4 x (800 + 800 + 400 + 481) + 800 uA. stv_abut_all places each slice 16 times.
     widths = {cell: 9.6 for cell in arrays.slices(DATA)}
     placed = stv_abut.placements(arrays.slices(DATA), widths)
-    assert array_current.nominal_current(placed, DATA) == pytest.approx(16 * (800 + 800 + 400 + 481))
-    found = array_current.figures(run_log("3.96960e+04"), placed, DATA)
+    assert array_current.nominal_current(placed, DATA) == pytest.approx(4 * (800 + 800 + 400 + 481) + 800)
+    found = array_current.figures(run_log("1.07240e+04"), placed, DATA)
     assert found["current_pct"] == pytest.approx(100.0)
-    found = array_current.figures(run_log("3.17568e+04"), placed, DATA)
+    found = array_current.figures(run_log("8.5792e+03"), placed, DATA)
     assert found["current_pct"] == pytest.approx(80.0)
+    placed = stv_abut_all.placements(arrays.slices(DATA), widths)
+    assert array_current.nominal_current(placed, DATA) == pytest.approx(16 * (800 + 800 + 400 + 481))
 
 
 @pytest.mark.parametrize("text, words", [
@@ -275,7 +372,8 @@ def test_the_array_band_is_the_sum_of_the_locked_bands():
     rows = tomllib.loads((ROOT / "signoff" / "stelvo.spec.toml").read_text())["spec"]
     band = DATA["current"]["band_pct"] / 100
     cells_rows = tomllib.loads((ROOT / "signoff" / "stelvo.cells.toml").read_text())["spec"]
-    for array in ("abut_vcc_current", "stack_vcc_current"):
+    cells_rows += tomllib.loads((ROOT / "signoff" / "stelvo_abut.toml").read_text())["spec"]
+    for array in ("abut_vcc_current", "stack_vcc_current", "abut_all_vcc_current"):
         row = next(r for r in cells_rows if r["name"] == array)
         assert (row["min"], row["max"]) == pytest.approx((100 * (1 - band), 100 * (1 + band)))
     checked = 0

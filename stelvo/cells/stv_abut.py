@@ -1,28 +1,41 @@
-"""stv_abut: every ordered pair of slices side by side, as drawn and with the right-hand slice mirrored.
+"""stv_abut: every slice beside itself, beside its own mirror image and beside the next slice, in one row.
 
-The pairs follow one another in a single row, so the row also holds the junctions between pairs.
+For each slice in library order the row holds the slice mirrored and then twice as drawn. The last slice of
+these triples meets the first slice mirrored, which opens the closing group: the library in order, closed by
+its first slice again, placed as one group mirrored left to right. Each junction of the row is one that we
+want, so n slices give 4n junctions and 4n + 1 placed slices.
 """
-import itertools
-
 from stelvo import arrays
 
 NAME = "stv_abut"
 ROWS = 1
+JUNCTIONS_PER_SLICE = 4
+
+
+def plan(slices):
+    """[(cell, mirrored)] from left to right, a function of the list alone."""
+    arrays.check_names(slices)
+    triples = [(cell, mirrored) for cell in slices for mirrored in (True, False, False)]
+    # The closing group is the library in order mirrored as a whole, so it reads backwards here.
+    closing = [(cell, True) for cell in reversed(slices + slices[:1])]
+    return triples + closing
+
+
+def wanted(slices):
+    """[(left, right)] of the junctions that the row must hold, each side as (cell, mirrored): each slice
+    beside itself, their left sides meeting, and its right side against the next slice's left and right."""
+    arrays.check_names(slices)
+    following = slices[1:] + slices[:1]
+    found = []
+    for cell, after in zip(slices, following):
+        found += [((cell, False), (cell, False)), ((cell, True), (cell, False)),
+                  ((cell, False), (after, False)), ((cell, False), (after, True))]
+    return found
 
 
 def placements(slices, widths):
-    """[Placement] of the pairs (left, right) over every ordered pair of slices, each pair twice: the
-    right-hand slice as drawn, then mirrored left to right."""
     arrays.check_slices(slices, widths)
-    found = []
-    x = 0.0
-    for left, right in itertools.product(slices, repeat=2):
-        for mirrored in (False, True):
-            found.append(arrays.Placement(f"x{len(found)}", left, x, 0))
-            x = round(x + widths[left], 3)
-            found.append(arrays.Placement(f"x{len(found)}", right, x, 0, flip_x=mirrored))
-            x = round(x + widths[right], 3)
-    return found
+    return arrays.lay_out(plan(slices), widths)
 
 
 def build(layout):

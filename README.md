@@ -23,8 +23,31 @@ Everything else of the plan stands in signoff/pending with its reason.
 
 Two array cells, stv_abut and stv_stack, are test structures rather than library cells. They place every
 slice as a block would (side by side either way round, and in rows that share VCC and VEE), so that signoff's
-drc and lvs judge every junction (docs/template.md, edges and sides). Both grow with the spec file's list of
-cells. Block generators join cells through stelvo/composer.py, which refuses a net of unequal pin types
+drc and lvs judge the junctions (docs/template.md, edges and sides). The edge clearances make every junction
+clean by construction and the template check holds each slice to them, so in CI the arrays are the witness
+that the kit's DRC deck agrees. Both are generated from the spec file's list of cells and grow linearly with
+its length n. A third array, stv_abut_all, holds every ordered pair of slices and grows with n squared, so
+only a release checks it.
+
+| array | placement | slices | junctions |
+|---|---|---|---|
+| stv_abut | each slice in library order mirrored, then twice as drawn; then the library in order, closed by its first slice again, as one group mirrored left to right | 4n + 1 | 4n side by side |
+| stv_stack | three rows of every slice sharing VCC and VEE, the middle row mirrored top to bottom and the top row in reverse order | 3n | 3(n - 1) side by side, n across VCC, n to 2n - 1 across VEE |
+| stv_abut_all | every ordered pair of slices, the right-hand slice as drawn and then mirrored | 4n² | 4n² - 1 side by side |
+
+In stv_abut each slice meets itself (its right side against its left), its own mirror image (the two left
+sides together) and the next slice in library order as drawn and mirrored (its right side against that
+slice's left and right sides). The last slice's next is the first. Every junction of the row is one of these
+4n and, from three slices on, no two are alike, so no shorter row holds them all. With the four slices of this
+release the row reads as follows, where ~ marks a slice mirrored left to right:
+
+    latch~ latch latch mux2~ mux2 mux2 buf_t1~ buf_t1 buf_t1 bias~ bias bias latch~ bias~ buf_t1~ mux2~ latch~
+
+That is 17 slices and 16 junctions. In stv_stack each slice meets its own mirror image across VCC and, with the
+top row reversed, other slices across VEE. The VEE count is 2n - 1 where no slice edges of the two rows line
+up (7 for this release, so 9 + 4 + 7 junctions in 12 slices). stv_abut_all has 64 slices and 63 junctions.
+
+Block generators join cells through stelvo/composer.py, which refuses a net of unequal pin types
 (docs/composer.md).
 
 ## Tools
@@ -54,8 +77,8 @@ Other targets:
 |---|---|
 | `make python-packages` | installs the packages of pyproject.toml that are missing |
 | `make netlists` | build/netlist/CELL.spice and CELL.lvs.spice from xschem |
-| `make layout`, `make build/gds/CELL.gds` | the GDS of every cell and array, or of one |
-| `make arrays` | the arrays' schematic netlists in build/netlist and their LEF in build/arrays (not committed) |
+| `make layout`, `make build/gds/CELL.gds` | the GDS of every cell and of the arrays of CI, or of one cell or array |
+| `make arrays` | the schematic netlists of the arrays of CI in build/netlist and their LEF in build/arrays (not committed) |
 | `make lef`, `make lef-commit` | build/lef; the second copies it over lef/ |
 | `make extract` | build/extracted/CELL.spice (`signoff extract`) of the cells that the characteriser reads: the logic cells and stv_bias |
 | `make char`, `make char-cold` | Liberty and Verilog from the extracted netlists at tt and ss; the Liberty alone at ss_cold and ff_cold |
@@ -63,6 +86,7 @@ Other targets:
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell against build/netlist/CELL.lvs.spice; a cell with a row lvs-klayout:CELL in signoff/pending is printed as open |
 | `make port-directions` | each port's direction in the xschem symbol and schematic against the LEF |
 | `make signoff`, `make cold` | `signoff run` of signoff/stelvo.toml (CI) and of signoff/stelvo_cold.toml (the cold corners, outside CI) |
+| `make abut-all` | builds the layout, netlist and LEF of stv_abut_all and runs `signoff run` of signoff/stelvo_abut.toml (outside CI) |
 | `make datasheets` | docs/datasheets/, after `make signoff` and `make cold` |
 | `make test` | pytest, spread over TEST_WORKERS processes (default nproc) |
 
@@ -109,8 +133,8 @@ benchmarks/time_ci.sh runs `.ci/run` on a fresh clone of the current commit, pin
   (stelvo/lvs_klayout.py), the port-direction check (stelvo/port_directions.py), the stage table
   (stelvo/stages.py) and the Python package set-up. stelvo/char/ is the characteriser.
 - benches/: the signoff benches (plain ngspice decks that print `name = value`): bias_ref, latch_levels,
-  mux2_levels, buf_t1_levels, mux2_chain, bias_startup, vee_sense, and abut_current and stack_current, the
-  arrays' VCC current with every input held. benches/dev/ holds the design decks of stv_bias. The
+  mux2_levels, buf_t1_levels, mux2_chain, bias_startup, vee_sense, and abut_current, stack_current and
+  abut_all_current, the arrays' VCC current with every input held. benches/dev/ holds the design decks of stv_bias. The
   agreement benches latch_agreement and mux2_agreement are command benches (stelvo/agreement.py): they run the
   extracted netlist and the xschem netlist, its subcircuit renamed, side by side in one transient, and print
   the largest difference of their differential delays. `python3 -m stelvo.agreement CELL --corner tt` runs one
@@ -124,9 +148,12 @@ benchmarks/time_ci.sh runs `.ci/run` on a fresh clone of the current commit, pin
   that signoff's faults check and the tests apply to a copy).
 - docs/: template, review table, datasheets, the stv_bias design note, the composer, the characterisation decks.
 - benchmarks/: time_ci.sh times .ci/run on two cores; time_char.sh times `make char`.
-- signoff/stelvo.cells.toml: the cells, benches and project rows that both configurations share.
+- signoff/stelvo.cells.toml: the cells, benches and project rows that every configuration shares.
 
 ## Release
 
 A release needs an empty signoff/pending, `signoff run signoff/stelvo.toml --release` ending in
-SIGNOFF PASS, and `make cold` ending in SIGNOFF PASS on the same commit (second review, case 3).
+SIGNOFF PASS, and `make cold` and `make abut-all` each ending in SIGNOFF PASS, all on the same commit (second
+review, case 3). `make abut-all` runs signoff/stelvo_abut.toml, which holds the cells and rows of CI at tt and
+ss with stv_abut_all added: drc, lvs, pex and lef of every ordered pair of slices side by side, and its bench
+abut_all_current with the row abut_all_vcc_current (80 to 120 % of the nominal sum, as for the arrays of CI).
