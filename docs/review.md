@@ -101,7 +101,7 @@ later issues and stand in signoff/pending where they are not built.
 | id | finding | fix | test or run | result |
 |---|---|---|---|---|
 | M2 | CI does not fit 2 cores: 1 h 11 min 25 s and 7,879 CPU-s at 76a176c | the stage table; one stv_bias a characterisation deck, each instance seeing its output impedance, events 1 ns apart; the levels benches from a held operating point; `make extract` of the characterised cells only; pytest over the cores, no test repeating a run | benchmarks/time_ci.sh on 72290bf: .ci/run on a fresh clone, `taskset -c 0,1`, empty HOME | green in 26 min 27 s, 2,918 CPU-s (2,860 user, 58 system). Stages, wall / CPU s / ngspice runs: char 221.6 / 433.3 / 78 (23.3 min wall before), pytest 275.8 / 411.5 / 87 (8.5 min before), lvs-klayout 14.8 / 27.3, signoff 1,057.6 / 2,028.0 / 252 (39 min before), the build stages 8 s together. signoff's checks, wall: spec 734.5 s, logic 491.3, arcs 439.6, faults 321.6, lvs 156.4, pex 156.3, drc 126.5. The arrays' growth is the next issue's. The same command on 1a04f07, which adds the fixture's start values, with other work on the remaining six cores: green in 31 min 18 s, 3,498 CPU-s, of which signoff 2,575 (logic 616 s and arcs 675 s of wall); the cause of the difference was not isolated |
-| M3 | the clearance table covers same-layer spacing only | the table covers every rule between two layers that acts across a junction (NBL.e, NBL.c and NBL.d, pSD.j, nSDB.c, the npnG2 rules, pSD.m, TGO.e, the contact and via array rules, the wide and bent metal rules), each entry naming its rules, and a template sentence for wells of two nets; linear arrays in CI and the full ordered-pair array at a release (`make abut-all`) | tests/test_template.py: every entry 0.01 um inside its clearance fails and at it passes, at each edge, every pair of entries against its rule, the well sentence at each edge; tests/test_arrays.py: the junction counts for 4, 5 and 16 slices and a slice missing from the list; the faults check; `make abut-all` | the four slices pass the new table unchanged, so no width was spent (closest: TRANS 1.11 um from the right side of stv_latch and stv_mux2 against 1.055). In CI, stv_abut has 4n + 1 slices and 4n junctions (17 and 16 now, from 64 and 63) and stv_stack 3n slices with 20 junctions; stv_abut_all, at a release, 64 slices and 63 junctions. Both planted abutment faults are still caught (signoff's faults check on this issue's tree before its commit, 8 of 8). The abut_current bench fell from 275 to 56 CPU-s at tt, and drc, lvs, pex and lef of the six CI cells from 252 to 91 CPU-s (signoff sim and signoff run --only, three cores) |
+| M3 | the clearance table covers same-layer spacing only | the table covers every rule between two layers that acts across a junction (NBL.e, NBL.c and NBL.d, pSD.j, nSDB.c, the npnG2 rules, pSD.m, TGO.e, the contact and via array rules, the wide and bent metal rules), each entry naming its rules, and a template sentence for wells of two nets; linear arrays in CI and the full ordered-pair array at a release (`make abut-all`) | tests/test_template.py: every entry 0.01 um inside its clearance fails and at it passes, at each edge, every pair of entries against its rule, the well sentence at each edge; tests/test_arrays.py: the junction counts for 4, 5 and 16 slices and a slice missing from the list; the faults check; `make abut-all` | the four slices pass the new table unchanged, so no width was spent (closest: TRANS 1.11 um from the right side of stv_latch and stv_mux2 against 1.055). In CI, stv_abut has 4n + 1 slices and 4n junctions (17 and 16 now, from 64 and 63) and stv_stack 3n slices with 20 junctions; stv_abut_all, at a release, 64 slices and 63 junctions. Both planted abutment faults are still caught (signoff's faults check on this issue's tree before its commit, 8 of 8). The abut_current bench fell from 275 to 56 CPU-s at tt, and drc, lvs, pex and lef of the six CI cells from 252 to 91 CPU-s (signoff sim and signoff run --only, three cores). benchmarks/time_ci.sh on 7d4c4d8: green in 23 min 22 s, 2,548 CPU-s on 2 cores (drc 56 s, lvs 31, pex 30 of signoff's wall, from 189, 135 and 131 on 1a04f07). `make abut-all` and `make cold` on 7d4c4d8: SIGNOFF OPEN, every open item in signoff/pending |
 | U4 | the CI budget left out serial stages and fault copies | about 150 CPU-s an item for the goal and 250 for the limit, fault copies counted (README, "CI and its budget"); every stage reports its CPU/wall | the stage table of the same run | 14 items (4 cells, 2 arrays, 8 faults): 208 CPU-s an item, inside the limit and above the goal. CPU/wall on 2 cores: char 1.96, signoff 1.92, lvs-klayout 1.85, pytest 1.49, 1.84 overall. The characteriser spends 144 CPU-s a logic cell (433 s for three cells at tt and ss) |
 
 ## Repair: CI within its budget
