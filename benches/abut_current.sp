@@ -15,7 +15,7 @@ abut_current: VCC current of the stv_abut array, every input held, settled from 
 .param type1_high_below = 0.0  type1_low_below = 0.40
 .param type2_high_below = 0.20 type2_low_below = 0.60
 .param ramp_time = 10n
-* stv_bias can ring for a few hundred ns after it starts, as in the levels benches.
+* stv_bias can ring for a few hundred ns after it starts.
 .csparam settle_time = 350n stop_time = 400n
 
 VEE vee 0 0

@@ -12,9 +12,7 @@ import math
 import pathlib
 import re
 
-import jinja2
-
-from . import CharError, corners
+from . import CharError, corners, decks
 
 PORT_HZ = 2.5e9
 TEMPLATE = "bias_port.sp.j2"
@@ -22,11 +20,9 @@ FIGURE = re.compile(r"^\s*(z_real|z_imag)\s*=\s*(\S+)\s*$", re.M)
 
 
 def deck(corner, bias_netlist, frequency=PORT_HZ):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(pathlib.Path(__file__).parent / "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template(TEMPLATE).render(corner=corner, models=corners.model_lines(corner),
-                                                     bias_netlist=pathlib.Path(bias_netlist).resolve(),
-                                                     frequency=frequency)
+    return decks.ENV.get_template(TEMPLATE).render(corner=corner, models=corners.model_lines(corner),
+                                                   bias_netlist=pathlib.Path(bias_netlist).resolve(),
+                                                   frequency=frequency)
 
 
 def fit(output, frequency=PORT_HZ):
