@@ -101,3 +101,31 @@ def constraint(lib_path, cell, pin, related, timing_type, slew_ns):
         raise TimingError(f"{cell}: {len(found)} {timing_type} arcs {related} -> {pin}")
     return tuple(table_at(library, one_table(found[0], name), slew_ns, slew_ns, CONSTRAINT_VARIABLES)
                  for name in ("rise_constraint", "fall_constraint"))
+
+
+THRESHOLD_ATTRIBUTES = {
+    "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
+    "slew_lower_rise": "slew_lower_threshold_pct_rise", "slew_lower_fall": "slew_lower_threshold_pct_fall",
+    "slew_upper_rise": "slew_upper_threshold_pct_rise", "slew_upper_fall": "slew_upper_threshold_pct_fall",
+}
+
+
+def thresholds(lib_path):
+    """{"input_rise": share, ...} of the Liberty's library-level thresholds, as shares of a pin's swing; a
+    missing or garbled one, or one outside 0..100 %, fails."""
+    text = pathlib.Path(lib_path).read_text()
+    header = text[:text.find("cell (")] if "cell (" in text else text
+    found = {}
+    for key, attribute in THRESHOLD_ATTRIBUTES.items():
+        matches = re.findall(rf"^\s*{attribute}\s*:\s*([^;]*);", header, re.M)
+        if len(matches) != 1:
+            raise TimingError(f"{lib_path}: {len(matches)} {attribute} attributes")
+        try:
+            value = float(matches[0])
+        except ValueError:
+            raise TimingError(f"{lib_path}: {attribute} is {matches[0]!r}") from None
+        if not 0 < value < 100:
+            raise TimingError(f"{lib_path}: {attribute} is {value}")
+        found[key] = value / 100
+    return found

@@ -52,3 +52,25 @@ def test_missing_cell_arc_and_garbled_file_fail(tmp_path):
     cut.write_text(LIB.read_text()[:900])
     with pytest.raises(libtiming.TimingError, match="does not close"):
         libtiming.arc_delays(cut, "two_arcs", "Y", "A", 0.05, 0.005)
+
+
+def test_thresholds_as_shares():
+    found = libtiming.thresholds(LIB)
+    assert found["input_rise"] == pytest.approx(0.307) and found["input_fall"] == pytest.approx(0.519)
+    assert found["output_fall"] == pytest.approx(0.45)
+    assert (found["slew_lower_fall"], found["slew_upper_fall"]) == (pytest.approx(0.1), pytest.approx(0.9))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  output_threshold_pct_fall : 45;\n", "", "0 output_threshold_pct_fall"),
+    ("output_threshold_pct_fall : 45;", "output_threshold_pct_fall : 4x5;", "is '4x5'"),
+    ("input_threshold_pct_rise : 30.7;", "input_threshold_pct_rise : 100;", "is 100.0"),
+    ("input_threshold_pct_rise : 30.7;", "input_threshold_pct_rise : 30.7;\n  input_threshold_pct_rise : 31;",
+     "2 input_threshold_pct_rise"),
+], ids=["missing", "garbled", "out of range", "twice"])
+def test_a_bad_threshold_fails(tmp_path, old, new, message):
+    text = LIB.read_text()
+    assert old in text
+    (tmp_path / "bad.lib").write_text(text.replace(old, new))
+    with pytest.raises(libtiming.TimingError, match=message):
+        libtiming.thresholds(tmp_path / "bad.lib")

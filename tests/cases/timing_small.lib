@@ -1,4 +1,12 @@
 library (small) {
+  input_threshold_pct_rise : 30.7;
+  input_threshold_pct_fall : 51.9;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 45;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 90;
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
