@@ -56,9 +56,11 @@ lef-commit: lef
 extract: netlists layout arrays
 	$(STAGE) extract -- signoff extract signoff/stelvo.toml $(LOGIC_CELLS) stv_bias
 
-# Characterises the extracted netlists (make extract) at tt and ss and writes build/lib and build/verilog;
-# prints the ngspice runs per cell and corner.
+# Fits the Liberty's thresholds on a chain of stv_mux2 (stelvo/char/thresholds.py), characterises the extracted
+# netlists (make extract) at tt and ss with them and writes build/lib and build/verilog; prints the ngspice runs
+# per cell and corner.
 char: extract
+	$(STAGE) char -- $(PYTHON) -m stelvo.char.thresholds --workers $(CHAR_WORKERS) --corners tt ss
 	$(STAGE) char -- $(PYTHON) -m stelvo.char --workers $(CHAR_WORKERS) --cells $(LOGIC_CELLS) --corners tt ss
 	$(STAGE) char -- $(PYTHON) -m stelvo.liberty --cells $(LOGIC_CELLS) --corners tt ss
 	$(STAGE) char -- $(PYTHON) -m stelvo.verilog --lib build/lib/stelvo_tt_1p50V_27C.lib $(LOGIC_CELLS)
@@ -66,6 +68,7 @@ char: extract
 # The Liberty of the cold corners for `make cold`, outside CI: slow-cold (ss, wcs, 1.35 V, -40 C) and fast-cold
 # (ff, bcs, 1.65 V, -40 C), in build/lib.
 char-cold: extract
+	$(PYTHON) -m stelvo.char.thresholds --workers $(CHAR_WORKERS) --corners ss_cold ff_cold
 	$(PYTHON) -m stelvo.char --workers $(CHAR_WORKERS) --cells $(LOGIC_CELLS) --corners ss_cold ff_cold
 	$(PYTHON) -m stelvo.liberty --cells $(LOGIC_CELLS) --corners ss_cold ff_cold
 

@@ -363,8 +363,10 @@ def timing_lines(cell, libs, commit):
              f"Rise / fall in ps at {SLEW_NS * 1000:.0f} ps input slew and {LOAD_PF * 1000:.0f} fF load, read from "
              f"the committed Liberty (`make char`, and `make char-cold` for the cold corners, on commit {commit}, "
              "extracted netlists, stv_bias in the fixture) "
-             f"and from the kit's Liberty for {kit} (bilinear between its grid points). Delays are 50 % to 50 % "
-             "of each pin's own swing.", "",
+             f"and from the kit's Liberty for {kit} (bilinear between its grid points). Our delays run between "
+             "the Liberty's thresholds, where a Stelvo pair is taken to arrive (docs/characterisation.md, "
+             "thresholds and input edges), so they add up along a path of Stelvo cells; the kit's run from 50 % to "
+             "50 %.", "",
              f"| arc | corner | {cell} (ps) | {kit} arc | {kit} (ps) |", "|---|---|---|---|---|"]
     for corner, lib in libs.items():
         with_kit = corner in KIT_LIBS
@@ -436,12 +438,12 @@ def differential_lines(cell, differential, libs):
              f"Rise / fall in ps from the input crossing (X = X_N) to the output crossing, with complementary "
              f"{DIFFERENTIAL_SLEW_NS * 1000:.0f} ps ramps (20 to 80 %) and {DIFFERENTIAL_LOAD_PF * 1000:.0f} fF on "
              f"each output, from the agreement bench {AGREEMENT_BENCH[cell]} of the runs above (stelvo/agreement.py). "
-             "The single-ended delays are the committed Liberty's at the same slew and load.", "",
-             "Single-ended, a rising output is early and a falling one late: the tail node dips at the input "
-             "crossing, and its capacitance lifts both outputs for a moment, so the rising output is helped "
-             "across its 50 % point and the falling one held back. A CML receiver sees the crossing of the "
-             "pair, which the differential delay gives.", "",
-             "| arc | corner | extracted (ps) | schematic (ps) | Liberty single-ended (ps) |",
+             "The Liberty's delays are the committed Liberty's at the same slew and load, between its thresholds.", "",
+             "The two differ because the Liberty's arrival is not the crossing: its input pins cross their "
+             "thresholds before the pair crosses, and its output is read where a Stelvo pair that a data input "
+             "switched is taken to arrive. A CML receiver sees the crossing of the pair, which the differential "
+             "delay gives.", "",
+             "| arc | corner | extracted (ps) | schematic (ps) | Liberty (ps) |",
              "|---|---|---|---|---|"]
     for corner in sorted(differential):
         extracted = slowest_edges(differential[corner], "extracted")

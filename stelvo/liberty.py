@@ -8,6 +8,7 @@ check compares it with). The header names the source. Units: ns, pF, V, uW; ener
 """
 import argparse
 import json
+import math
 import pathlib
 import re
 import sys
@@ -107,6 +108,17 @@ def ns(seconds):
     return f"{seconds * 1e9:.6g}"
 
 
+def ns_up(seconds):
+    """A constraint in ns, rounded up at its last written digit, so that the Liberty never states less than was
+    found."""
+    nanoseconds = seconds * 1e9
+    written = float(f"{nanoseconds:.6g}")
+    if written < nanoseconds:
+        step = 10 ** (math.floor(math.log10(abs(nanoseconds))) - 5)
+        written = float(f"{written + step:.6g}")
+    return f"{written:.6g}"
+
+
 def pf(farads):
     return f"{farads * 1e12:.6g}"
 
@@ -132,7 +144,7 @@ def cell_view(char, area, area_source):
                 if f"{kind}_rise_s" not in found or f"{kind}_fall_s" not in found:
                     raise LibertyError(f"{name}/{char['corner']['name']}: no {kind} of {pin}")
                 constraints.append({"related": "CK", "timing_type": f"{kind}_rising",
-                                    "rise": ns(found[f"{kind}_rise_s"]), "fall": ns(found[f"{kind}_fall_s"])})
+                                    "rise": ns_up(found[f"{kind}_rise_s"]), "fall": ns_up(found[f"{kind}_fall_s"])})
         inputs.append({"name": pin, "capacitance": pf(char["capacitance_f"][pin]),
                        "complement": pin + "_N" if pin + "_N" in cell["inputs"] else None, "constraints": constraints})
     outputs = []
@@ -142,7 +154,7 @@ def cell_view(char, area, area_source):
             tables = [{"kind": kind, "rows": rows(arc[f"{kind}_s"], 1e9)}
                       for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
             arcs.append({"related": arc["related"], "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
-                         "tables": tables})
+                         "when": arc.get("when", ""), "sdf_cond": sdf_condition(arc.get("when", "")), "tables": tables})
         if not arcs:
             raise LibertyError(f"{name}/{char['corner']['name']}: no arc to {pin}")
         power = [{"related": entry["related"], "tables": [{"kind": f"{edge}_power", "rows": rows(entry[f"{edge}_j"], 1e12)}
@@ -154,6 +166,19 @@ def cell_view(char, area, area_source):
     return {"name": name, "area": f"{area:.6g}", "area_source": area_source, "netlist": shown["cell"], "bias_netlist": shown["bias"],
             "bias_source": char["netlists"]["bias_source"], "leakage": f"{char['leakage']['mean_w'] * 1e6:.6g}",
             "latch": function["latch"], "inputs": inputs, "outputs": outputs, "pin_types": pin_types(cell)}
+
+
+def sdf_condition(when):
+    """A Liberty condition in SDF's words: "!A & B" is "A == 1'b0 && B == 1'b1"."""
+    if not when:
+        return ""
+    terms = []
+    for term in when.split("&"):
+        term = term.strip()
+        if not re.fullmatch(r"!?[A-Z][A-Z0-9_]*", term):
+            raise LibertyError(f"condition {when!r}: only a product of pins is written as an SDF condition")
+        terms.append(f"{term.lstrip('!')} == 1'b{0 if term.startswith('!') else 1}")
+    return " && ".join(terms)
 
 
 def pin_types(cell):

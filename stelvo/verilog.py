@@ -3,11 +3,12 @@
     python3 -m stelvo.verilog [--lib build/lib/stelvo_tt_1p50V_27C.lib] [--out build/verilog] [cells]
 
 Inputs are differential: a pair gives a level only where its two pins differ, else x. Each path delay is the
-Liberty table entry at SPECIFY_SLEW_NS and SPECIFY_LOAD_PF (a grid point), rise and fall; $setuphold takes the
-larger of the rise and fall constraints. VBIAS is an input with no logic.
+Liberty table entry at SPECIFY_SLEW_NS and SPECIFY_LOAD_PF (a grid point), rise and fall; an arc with a
+when condition is a state-dependent path. $setuphold takes the larger of the rise and fall constraints. VBIAS is an input with no logic.
 """
 import argparse
 import pathlib
+import re
 import sys
 
 import jinja2
@@ -44,6 +45,20 @@ def entry(table, slews, loads):
     return libparse.values(table)[i][j]
 
 
+def condition(when, cell):
+    """A Liberty when ("!A & B") as a specify condition on the model's pair levels ("a == 1'b0 && b == 1'b1")."""
+    when = when.strip('"')
+    if not when:
+        return ""
+    terms = []
+    for term in when.split("&"):
+        term = term.strip()
+        if not re.fullmatch(r"!?[A-Z][A-Z0-9]*", term):
+            raise VerilogError(f"{cell}: condition {when!r} is not a product of true pins")
+        terms.append(f"{term.lstrip('!').lower()} == 1'b{0 if term.startswith('!') else 1}")
+    return " && ".join(terms)
+
+
 def template_axes(library):
     templates = library.all("lu_table_template")
     if len(templates) != 1:
@@ -69,7 +84,8 @@ def cell_model(library, name):
             if kind in ("combinational", "falling_edge", "rising_edge"):
                 rise, fall = (entry(timing.one(f"cell_{edge}", f"stelvo_delay_{len(slews)}x{len(loads)}"), slews, loads)
                               for edge in ("rise", "fall"))
-                paths.append({"related": related, "pin": pin_name, "rise": f"{rise:.6g}", "fall": f"{fall:.6g}"})
+                paths.append({"related": related, "pin": pin_name, "rise": f"{rise:.6g}", "fall": f"{fall:.6g}",
+                              "condition": condition(timing.attributes.get("when", ""), name)})
             elif kind in ("setup_rising", "hold_rising"):
                 limit = max(libparse.values(timing.one(f"{edge}_constraint", "scalar"))[0][0] for edge in ("rise", "fall"))
                 checks.append({"kind": kind.split("_")[0], "related": related, "pin": pin_name, "value": limit})

@@ -95,7 +95,7 @@ def test_shared_deck_without_a_port_fails(tmp_path):
 # The shared stv_bias against one stv_bias per instance, at the heaviest grid point, where a plain shared VBIAS
 # moved the select delays of stv_mux2 by up to 3.3 ps (7 %)
 
-HEAVY = (2, 2)
+HEAVY = (len(plan.SLEWS_S) - 1, len(plan.LOADS_F) - 1)
 
 
 def charted(cell, corner="tt"):
@@ -114,15 +114,21 @@ def test_shared_bias_against_a_bias_per_instance(cell, tmp_path):
     instances = plan.cell_plan(cell)["instances"]
     paths = {key: result["netlists"][key] for key in ("cell", "bias")}
     pool = runner.Pool(tmp_path, workers=1)
-    deck = lambda wrdata: decks.tran(cell, corner, instances, slew, load, paths, data, wrdata, bias_per_instance=True)
+    stated = result["thresholds_pct"]
+    shares = {"rise": stated["input_rise"] / 100, "fall": stated["input_fall"] / 100,
+              "out_rise": stated["output_rise"] / 100, "out_fall": stated["output_fall"] / 100}
+    deck = lambda wrdata: decks.tran(cell, corner, instances, slew, load, paths, data, wrdata, bias_per_instance=True,
+                                     shares=shares)
     path, _ = pool.run(f"{cell}.own_bias", deck, cell)
     own = measure.point(wv.read(path, until=plan.stop_time(instances)), instances, data["cells"][cell],
-                        plan.pin_levels(data, cell, corner.vdd), corner.vdd, slew, load)
+                        plan.pin_levels(data, cell, corner.vdd), corner.vdd, slew, load, shares)
     compared = 0
     for arc in result["arcs"]:
         for rises, edge in ((True, "rise"), (False, "fall")):
             shared = arc["side_states_s"][f"{edge} {i} {j}"]
             for name, delay, _ in own["arcs"][(arc["pin"], arc["related"], rises)]:
+                if name not in shared and arc.get("when"):
+                    continue  # a side state of the other condition
                 assert shared[name] == pytest.approx(delay, rel=0.01, abs=0.3e-12), (arc["pin"], arc["related"], edge, name)
                 compared += 1
     assert compared >= 2 * len(result["arcs"])

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from stelvo import benchrun, libparse, spec, verilog
+from stelvo import benchrun, libparse, libtiming, spec, verilog
 from tests.test_benches import deck_params, level_params
 
 DATA = spec.load()
@@ -86,9 +86,13 @@ def test_liberty_delay_against_a_second_simulation(tmp_path):
     slews, loads = verilog.template_axes(library)
     y = cell.one("pin", "Y")
     timing = next(t for t in y.all("timing") if t.attributes["related_pin"] == "A")
-    stated = libparse.values(timing.one("cell_rise", "stelvo_delay_3x3"))[slews.index(0.02)][loads.index(0.01)] * 1e-9
+    template = f"stelvo_delay_{len(slews)}x{len(loads)}"
+    stated = libparse.values(timing.one("cell_rise", template))[slews.index(0.02)][loads.index(0.01)] * 1e-9
+    levels = libtiming.thresholds(COMMITTED_TT)
+    skew = (0.5 - levels["input_rise"]) * 20e-12 / 0.6
     figures = benchrun.run(DELAY_DECK, characterised_netlists(), "tt", VDD, tmp_path, wanted=("y_rise_ps",),
-                           params={"slew_s": 20e-12, "load_f": 10e-15})
+                           params={"slew_s": 20e-12, "load_f": 10e-15, "skew_s": skew,
+                                   "output_share": levels["output_rise"]})
     second = figures["y_rise_ps"][0] * 1e-12
     print(f"Y rise from A at 20 ps, 10 fF: Liberty {stated * 1e12:.3f} ps, second simulation {second * 1e12:.3f} ps")
     assert second == pytest.approx(stated, rel=0.05)

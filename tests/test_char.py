@@ -109,8 +109,9 @@ def test_table_takes_slowest_side_state(first, second, monkeypatch):
     monkeypatch.setattr(plan, "LOADS_F", (2e-15,))
     arcs = {}
     for arc in plan.cell_plan("stv_mux2")["arcs"]:
+        names = arc.states * 2 if arc.states else ("x", "y")
         for rises in (True, False):
-            arcs[(arc.pin, arc.related, rises)] = [("x", first, 1e-11), ("y", second, 2e-11)]
+            arcs.setdefault((arc.pin, arc.related, rises), []).extend([(names[0], first, 1e-11), (names[1], second, 2e-11)])
     figures = figures_with(arcs) | {"capacitance": {"A": [1e-15]}, "leakage_w": [1e-3]}
     table, _, _, _ = cli.tables("stv_mux2", {(0, 0): figures})
     assert table[0]["cell_rise_s"][0][0] == 9e-12
@@ -297,7 +298,7 @@ def gap_of(inst, kind):
 
 
 def search(works, monkeypatch, tmp_path):
-    def judge(waves, inst, kind, rises, mid, swing, far_delay=None):
+    def judge(waves, inst, kind, rises, mid, swing, far_delay=None, shares=None):
         if far_delay is None:
             return True, 10e-12
         return works(gap_of(inst, kind)), 0.0
@@ -407,12 +408,23 @@ def test_every_arc_is_measured_on_both_edges_in_the_sense_of_its_unateness(cell)
     assert {(pin, related) for pin, related, _ in found} == {(arc.pin, arc.related) for arc in arcs}
     for arc in arcs:
         for rises in (True, False):
-            states = found.get((arc.pin, arc.related, rises))
+            states = [(name, related_rises) for name, related_rises in found.get((arc.pin, arc.related, rises), [])
+                      if not arc.states or name in arc.states]
             assert states, (arc, rises)
             if arc.timing_sense == "non_unate":
                 continue
             wanted = rises if arc.timing_sense == "positive_unate" else not rises
             assert all(related_rises == wanted for _, related_rises in states), (arc, rises, states)
+
+
+def test_the_select_arcs_split_by_the_data_pins():
+    arcs = [arc for arc in plan.cell_plan("stv_mux2")["arcs"] if arc.related == "S"]
+    assert sorted((arc.pin, arc.timing_sense, arc.when, arc.states) for arc in arcs) == [
+        ("Y", "negative_unate", "A & !B", ("s_a1b0",)), ("Y", "positive_unate", "!A & B", ("s_a0b1",)),
+        ("Y_N", "negative_unate", "!A & B", ("s_a0b1",)), ("Y_N", "positive_unate", "A & !B", ("s_a1b0",))]
+    starts = {inst.name: inst.start for inst in plan.cell_plan("stv_mux2")["instances"]}
+    assert starts["s_a0b1"]["A"] == 0 and starts["s_a0b1"]["B"] == 1
+    assert starts["s_a1b0"]["A"] == 1 and starts["s_a1b0"]["B"] == 0
 
 
 def test_buffer_plan_has_its_two_arcs_from_one_side_state():
@@ -508,3 +520,21 @@ def test_signoff_keys_are_those_of_the_cells_file():
         assert signoff_keys.legal(data, name) == configured[name]["legal"], name
         assert signoff_keys.levels(data, name) == configured[name]["levels"], name
     assert signoff_keys.levels(data, "stv_buf_t1")["Y"] == ["vdd - 0.3", "vdd - 0.1"]
+
+
+# The latch's constraints: the characteriser's, raised to what the latch needs when Stelvo cells drive it
+
+@pytest.mark.parametrize("fixture, needed, stated", [(32e-12, 34e-12, 34e-12), (34e-12, 32e-12, 34e-12)])
+def test_a_constraint_takes_the_larger_of_fixture_and_use(fixture, needed, stated):
+    found = cli.with_needs({"setup_rise_s": fixture, "hold_rise_s": 29e-12, "runs": 11},
+                           {"setup_rise": needed, "hold_rise": -12e-12})
+    assert found["setup_rise_s"] == stated and found["hold_rise_s"] == 29e-12
+    assert found["fixture_s"] == {"setup_rise": fixture, "hold_rise": 29e-12}
+    assert found["in_use_s"] == {"setup_rise": needed, "hold_rise": -12e-12}
+    assert found["runs"] == 11
+
+
+@pytest.mark.parametrize("needs", [{"setup_fall": 40e-12}, {}], ids=["a kind the characteriser lacks", "no search"])
+def test_needs_without_their_constraint_fail(needs):
+    with pytest.raises(CharError, match="no constraint to raise"):
+        cli.with_needs({"setup_rise_s": 32e-12}, needs)

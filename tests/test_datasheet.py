@@ -12,6 +12,7 @@ import shutil
 import pytest
 
 from stelvo import datasheet, liberty, spec
+from stelvo.char import plan
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SPEC_ROWS = spec.ROOT / "signoff" / "stelvo.spec.toml"
@@ -277,6 +278,9 @@ def cold_sheet():
     return datasheet.datasheet("stv_latch", runs, rows, spec.load(), "c05e316", differential).splitlines()
 
 
+AT_20_PS, AT_50_PS = plan.SLEWS_S.index(20e-12), plan.SLEWS_S.index(50e-12)
+
+
 def ps_at(corner_file, pin, related, slew_index, load_index):
     """Rise / fall in ps of an arc at a grid point, straight from the characterisation."""
     arc = next(arc for arc in json.loads(corner_file.read_text())["arcs"]
@@ -289,12 +293,12 @@ def test_sheet_shows_ff_cold_beside_ss_cold_when_its_liberty_is_at_hand(tmp_path
     lines = cold_sheet()
     case = CASES / "char" / "stv_latch_ff_cold.json"
     # 50 ps and 10 fF are the second points of both axes; 20 ps is the first slew.
-    assert f"| D to Q | ff_cold | {ps_at(case, 'Q', 'D', 1, 1)} | D to Q | no kit Liberty |" in lines
-    assert f"| CK to Q | ff_cold | {ps_at(case, 'Q', 'CK', 1, 1)} | GATE to Q | no kit Liberty |" in lines
+    assert f"| D to Q | ff_cold | {ps_at(case, 'Q', 'D', AT_50_PS, 1)} | D to Q | no kit Liberty |" in lines
+    assert f"| CK to Q | ff_cold | {ps_at(case, 'Q', 'CK', AT_50_PS, 1)} | GATE to Q | no kit Liberty |" in lines
     for corner in ("ss_cold", "ff_cold"):
         assert any(line.startswith(f"| setup_rising D to CK | {corner} | ") for line in lines), corner
         assert any(line.startswith(f"| hold_rising D to CK | {corner} | ") for line in lines), corner
-    assert f"| D to Q | ff_cold | 13.0 / 12.8 | 11.9 / 11.7 | {ps_at(case, 'Q', 'D', 0, 1)} |" in lines
+    assert f"| D to Q | ff_cold | 13.0 / 12.8 | 11.9 / 11.7 | {ps_at(case, 'Q', 'D', AT_20_PS, 1)} |" in lines
     assert "| latch_swing | mV | >= 0.5 | ff_cold | - | - | 3 | stelvo_cold |" in lines
     assert "| latch_swing | mV | >= 0.5 | ss_cold | 2 | - | - | stelvo_cold |" in lines
     assert "| latch_current_mismatch_least | uA | >= 640 | 30 | ff_cold | - | - | 400 / 10 / 370 not met | " \
@@ -491,15 +495,15 @@ def test_buffer_sheet_sets_its_arc_beside_the_kit_buffer(tmp_path, monkeypatch):
     case = CASES / "char" / "stv_buf_t1_tt.json"
     from stelvo import libtiming
     kit = libtiming.arc_delays(datasheet.kit_lib("tt"), "sg13g2_buf_1", "X", "A", 0.05, 0.01)
-    assert f"| A to Y | tt | {ps_at(case, 'Y', 'A', 1, 1)} | A to X | {datasheet.ps_pair(kit)} |" in lines
+    assert f"| A to Y | tt | {ps_at(case, 'Y', 'A', AT_50_PS, 1)} | A to X | {datasheet.ps_pair(kit)} |" in lines
     assert "| stv_buf_t1 | 250.00 | signoff figure stv_buf_t1.area_um2 |" in lines
     assert "| sg13g2_buf_1 | 7.26 | the kit's sg13g2_stdcell LEF SIZE |" in lines
     # one arc, no constraint
     timing = lines[lines.index("## Timing"):lines.index("## Differential delay")]
     assert len([line for line in timing if line.startswith("| A to Y | ")]) == 1
-    assert not any("setup" in line or "hold" in line for line in timing)
+    assert not any(line.startswith(("| setup", "| hold")) for line in timing)
     # the differential delay beside the single-ended one at 20 ps and 10 fF
-    assert f"| A to Y | tt | 9.4 / 9.1 | 8.2 / 8.0 | {ps_at(case, 'Y', 'A', 0, 1)} |" in lines
+    assert f"| A to Y | tt | 9.4 / 9.1 | 8.2 / 8.0 | {ps_at(case, 'Y', 'A', AT_20_PS, 1)} |" in lines
     assert any("agreement bench buf_t1_agreement" in line for line in lines)
 
 

@@ -15,7 +15,7 @@ module stv_buf_t1 (A, A_N, Y, Y_N, VBIAS);
   buf (Y, state);
   not (Y_N, state);
   specify
-    (A => Y) = (0.00893193, 0.0126599);
-    (A => Y_N) = (0.00824573, 0.0130789);
+    (A => Y) = (0.0224564, 0.018665);
+    (A => Y_N) = (0.0217546, 0.0190982);
   endspecify
 endmodule

@@ -33,7 +33,7 @@ def saved_vectors(instance_names, inputs, outputs):
 
 
 def tran(cell, corner, instances, slew, load, netlists, data, wrdata, max_step=MAX_STEP_S, title=None,
-         bias_port=None, bias_per_instance=False):
+         bias_port=None, bias_per_instance=False, shares=plan.MIDDLE):
     """The text of one transient deck: instances of cell at one slew and load. One stv_bias sets VBIAS, and each
     instance takes it through bias_port, stv_bias's output impedance (bias_port.measure). With bias_per_instance
     each instance has a stv_bias of its own instead, as in signoff's decks; the tests compare the two."""
@@ -49,7 +49,7 @@ def tran(cell, corner, instances, slew, load, netlists, data, wrdata, max_step=M
     for inst in instances:
         nodes = {port: f"{port.lower()}_{inst.name}" for port in cell_spec["ports"]}
         nodes |= {"VCC": f"vcc_{inst.name}", "VEE": "vee", "VBIAS": f"vbias_{inst.name}"}
-        filled.append({"name": inst.name, "nodes": nodes, "sources": plan.sources(inst, levels, slew)})
+        filled.append({"name": inst.name, "nodes": nodes, "sources": plan.sources(inst, levels, slew, shares)})
     stop = plan.stop_time(instances)
     return ENV.get_template("tran.sp.j2").render(
         title=title or f"{cell} at {corner.name}: slew {slew * 1e12:g} ps, load {load * 1e15:g} fF",

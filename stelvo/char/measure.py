@@ -1,8 +1,8 @@
 """Figures of one grid point, from the waves of its transient.
 
 For each measured event of each instance:
-  delay   last crossing of the output's 50 % (between its settled values before and after the event) less the
-          time at which the input crosses its 50 %
+  delay   last crossing of the output's threshold (between its settled values before and after the event) less
+          the time at which the inputs cross theirs
   slew    20 % to 80 % of the output's own edge
   energy  VCC times the charge that the cell's VCC source delivers beyond its standing current,
           less C_load * VCC^2 / 2 for each switching output. This is signoff's definition (arcs, energy): a
@@ -18,31 +18,40 @@ from . import CharError, plan, waves as wv
 SETTLE_BEFORE_S = 20e-12  # before an edge's ramp starts, where the value before it is read
 
 
-def event_window(instance, at, slew):
-    """[start, end] around event at: from just before its ramp to just before the next event's ramp."""
+def event_window(instance, at, slew, shares=plan.MIDDLE):
+    """[start, end] around event at: from just before its ramps to just before the next event's ramps."""
     event = instance.events[at]
-    half = plan.ramp_s(slew if event.measured else plan.QUICK_S) / 2
-    start = plan.event_at(instance, at) - half - SETTLE_BEFORE_S
+    start = plan.event_at(instance, at) - plan.lead_s(slew if event.measured else plan.QUICK_S, shares) - SETTLE_BEFORE_S
     if at + 1 < len(instance.events):
         nxt = instance.events[at + 1]
-        end = plan.event_at(instance, at + 1) - plan.ramp_s(slew if nxt.measured else plan.QUICK_S) / 2 - SETTLE_BEFORE_S
+        end = (plan.event_at(instance, at + 1) - plan.lead_s(slew if nxt.measured else plan.QUICK_S, shares)
+               - SETTLE_BEFORE_S)
     else:
         end = plan.stop_time([instance]) - 1e-12
     return start, end
 
 
-def point(waves, instances, cell_spec, levels, vdd, slew, load):
+def output_shares(rises, shares):
+    """(lower, arrival, upper) of an output edge as shares of its own move: 20 % and 80 %, and the output
+    threshold of its edge (a level counted from the low one, so a falling edge passes it at 1 - share)."""
+    middle = shares["out_rise"] if rises else 1 - shares["out_fall"]
+    return plan.SLEW_LOWER, middle, plan.SLEW_UPPER
+
+
+def point(waves, instances, cell_spec, levels, vdd, slew, load, shares=plan.MIDDLE):
     """{"arcs": {(pin, related, rises): [(instance, delay, slew)]}, "energy": {(pin, related, rises): [J]},
-    "capacitance": {pin: [F]}, "leakage_w": [W]}."""
+    "capacitance": {pin: [F]}, "leakage_w": [W]}. Delays run from the event (each input pin at its threshold)
+    to the output's threshold of its edge."""
     swing = min(high - low for low, high in levels.values())
     found = {"arcs": {}, "energy": {}, "capacitance": {}, "leakage_w": []}
     for inst in instances:
         for measure in inst.measures:
-            start, end = event_window(inst, measure.event, slew)
+            start, end = event_window(inst, measure.event, slew, shares)
             t_input = plan.event_at(inst, measure.event)
             event = inst.events[measure.event]
             for pin, rises in measure.outputs:
-                crossing, edge_slew = wv.edge(waves, f"v({pin.lower()}_{inst.name})", start, end, rises, swing / 2)
+                crossing, edge_slew = wv.edge(waves, f"v({pin.lower()}_{inst.name})", start, end, rises, swing / 2,
+                                              output_shares(rises, shares))
                 found["arcs"].setdefault((pin, measure.related, rises), []).append((inst.name, crossing - t_input, edge_slew))
             drawn = vdd * wv.charge(waves, f"i(vcc_{inst.name})", start, end)
             loads = len(measure.outputs) * load * vdd ** 2 / 2
@@ -54,7 +63,7 @@ def point(waves, instances, cell_spec, levels, vdd, slew, load):
                 found["capacitance"].setdefault(pin, []).append(farads)
         for at in range(len(inst.events) + 1):
             # Settled states: before each event, and at the end.
-            time = (event_window(inst, at, slew)[0] if at < len(inst.events) else plan.stop_time([inst]) - 1e-12)
+            time = (event_window(inst, at, slew, shares)[0] if at < len(inst.events) else plan.stop_time([inst]) - 1e-12)
             amperes = -waves.at(f"i(vcc_{inst.name})", time)
             if amperes <= 0:
                 raise CharError(f"instance {inst.name}: VCC delivers {amperes * 1e6:.3g} uA at {time * 1e9:.3g} ns")

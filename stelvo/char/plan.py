@@ -3,8 +3,9 @@
 A grid point is one transient of several instances of the cell on one stv_bias, each instance with its own VCC
 source and a load of the point's capacitance on both outputs. Each instance walks a fixed sequence of input
 events, EVENT_S apart: edges that lead up to a measurement take the quick slew, measured edges the point's slew.
-The complement of each pin moves with it (legal = "(D ^ D_N) & ..."). Where several instances make the same arc
-and edge (side states), the Liberty table takes the slowest.
+The complement of each pin moves with it (legal = "(D ^ D_N) & ..."), each pin crossing its edge's input
+threshold at the event's time. Where several instances make the same arc and edge (side states), the Liberty
+table takes the slowest.
 """
 import dataclasses
 
@@ -12,7 +13,7 @@ from .. import spec
 from . import CharError
 
 # The grid: input slews (20 % to 80 %) and loads. 50 ps and 10 fF are points, for the datasheet's figures.
-SLEWS_S = (20e-12, 50e-12, 150e-12)
+SLEWS_S = (5e-12, 20e-12, 50e-12, 150e-12)
 LOADS_F = (2e-15, 10e-15, 30e-15)
 QUICK_S = 50e-12  # signoff's quick slew for edges that lead up to a measurement (2 ns step / 200, least 50 ps)
 FIRST_S = 0.5e-9
@@ -27,7 +28,7 @@ class Event:
     pin: str        # the true pin; its _N pin moves the other way
     level: int
     measured: bool  # takes the point's slew, else QUICK_S
-    at_s: float = None  # its 50 % crossing; by default FIRST_S + index * EVENT_S
+    at_s: float = None  # its threshold crossing; by default FIRST_S + index * EVENT_S
 
 
 @dataclasses.dataclass(frozen=True)
@@ -51,6 +52,8 @@ class Arc:
     related: str
     timing_type: str
     timing_sense: str
+    when: str = ""          # Liberty condition; its table takes only the side states named in states
+    states: tuple = ()      # instance names; empty means every instance that makes the arc
 
 
 def complement(pin):
@@ -97,17 +100,27 @@ CELLS = {
         "arcs": (Arc("Q", "D", "combinational", "positive_unate"), Arc("Q", "CK", "falling_edge", "non_unate"),
                  Arc("Q_N", "D", "combinational", "negative_unate"), Arc("Q_N", "CK", "falling_edge", "non_unate")),
     },
+    # S to Y is positive with A low and B high and negative with A high and B low: one arc each, so that a
+    # table holds one input edge for each output edge (the input thresholds differ by edge).
     "stv_mux2": {
         "instances": MUX_INSTANCES,
         "arcs": (Arc("Y", "A", "combinational", "positive_unate"), Arc("Y", "B", "combinational", "positive_unate"),
-                 Arc("Y", "S", "combinational", "non_unate"), Arc("Y_N", "A", "combinational", "negative_unate"),
-                 Arc("Y_N", "B", "combinational", "negative_unate"), Arc("Y_N", "S", "combinational", "non_unate")),
+                 Arc("Y", "S", "combinational", "positive_unate", "!A & B", ("s_a0b1",)),
+                 Arc("Y", "S", "combinational", "negative_unate", "A & !B", ("s_a1b0",)),
+                 Arc("Y_N", "A", "combinational", "negative_unate"), Arc("Y_N", "B", "combinational", "negative_unate"),
+                 Arc("Y_N", "S", "combinational", "negative_unate", "!A & B", ("s_a0b1",)),
+                 Arc("Y_N", "S", "combinational", "positive_unate", "A & !B", ("s_a1b0",))),
     },
     "stv_buf_t1": {
         "instances": BUFFER_INSTANCES,
         "arcs": (Arc("Y", "A", "combinational", "positive_unate"), Arc("Y_N", "A", "combinational", "negative_unate")),
     },
 }
+
+
+def input_rises(instance, measure):
+    """Whether the related pin rises at a measure's event."""
+    return instance.events[measure.event].level == 1
 
 
 def cell_plan(name):
@@ -132,12 +145,28 @@ def ramp_s(slew):
     return slew / (SLEW_UPPER - SLEW_LOWER)
 
 
+# Thresholds as shares of a pin's swing, counted from its low level: rise and fall for inputs, out_rise and out_fall
+# for outputs. Each pin of a pair crosses its own edge's input threshold at the event's time, as signoff's arcs
+# check drives a pair, so with thresholds off the middle the two ramps are skewed.
+MIDDLE = {"rise": INPUT_MID, "fall": INPUT_MID, "out_rise": INPUT_MID, "out_fall": INPUT_MID}
+
+
+def ramp_start(rises, slew, shares):
+    """How long before its threshold crossing a ramp of this edge starts."""
+    return ramp_s(slew) * (shares["rise"] if rises else 1 - shares["fall"])
+
+
+def lead_s(slew, shares):
+    """How long before an event the first of its pair's ramps starts."""
+    return max(ramp_start(True, slew, shares), ramp_start(False, slew, shares))
+
+
 def event_time(at):
     return FIRST_S + at * EVENT_S
 
 
 def event_at(instance, at):
-    """When event at of the instance crosses its 50 %; one past the last event is the end of its run."""
+    """When event at of the instance crosses its threshold; one past the last event is the end of its run."""
     if at < len(instance.events) and instance.events[at].at_s is not None:
         return instance.events[at].at_s
     if at == len(instance.events) and instance.events and instance.events[-1].at_s is not None:
@@ -154,8 +183,8 @@ def stop_time(instances):
     return max(event_at(instance, len(instance.events)) for instance in instances) + STOP_OFFSET_S
 
 
-def pwl(start_level, edges, levels):
-    """PWL points of one pin: edges are (time of its 50 % crossing, new level, slew)."""
+def pwl(start_level, edges, levels, shares=MIDDLE):
+    """PWL points of one pin: edges are (time at which it crosses its edge's threshold, new level, slew)."""
     low, high = levels
     volts = (low, high)
     level = start_level
@@ -163,20 +192,21 @@ def pwl(start_level, edges, levels):
     for time, new, slew in edges:
         if new == level:
             raise CharError(f"an event sets a pin to {new}, where it already is")
-        half = ramp_s(slew) / 2
-        if time - half <= points[-1][0]:
+        start = time - ramp_start(new == 1, slew, shares)
+        if start <= points[-1][0]:
             raise CharError(f"edges at {time * 1e9:.4g} ns overlap the one before")
-        points += [(time - half, volts[level]), (time + half, volts[new])]
+        points += [(start, volts[level]), (start + ramp_s(slew), volts[new])]
         level = new
     return points
 
 
-def sources(instance, levels, slew):
+def sources(instance, levels, slew, shares=MIDDLE):
     """{pin: PWL points} for every input pin, complements included."""
     found = {}
     for pin, level in instance.start.items():
         edges = sorted((event_at(instance, at), event.level, slew if event.measured else QUICK_S)
                        for at, event in enumerate(instance.events) if event.pin == pin)
-        found[pin] = pwl(level, edges, levels[pin])
-        found[complement(pin)] = pwl(1 - level, [(time, 1 - new, s) for time, new, s in edges], levels[complement(pin)])
+        found[pin] = pwl(level, edges, levels[pin], shares)
+        found[complement(pin)] = pwl(1 - level, [(time, 1 - new, s) for time, new, s in edges],
+                                     levels[complement(pin)], shares)
     return found

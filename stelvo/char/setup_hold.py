@@ -1,10 +1,11 @@
 """Setup and hold of stv_latch, D against the closing (rising) edge of CK, by a bisection of fixed count.
 
 The latch is transparent while CK is low and stores D when CK rises. Both edges take QUICK_S (signoff's arcs
-check simulates constraints at its quick slew) and both outputs carry the grid's lightest load.
+check simulates constraints at its quick slew) and both outputs carry the grid's lightest load. A gap runs
+between the events, where each pin crosses its input threshold.
 
   setup (D rises or falls, then CK rises after gap): the least gap at which the latch stores the new D and
-        its D to Q delay (the last crossing of the middle of the output levels, from D's 50 %) exceeds that
+        its D to Q delay (the last crossing of the middle of the output levels, from D's event) exceeds that
         with the gap FAR_S by at most PUSH_OUT of its size, and at least PUSH_OUT_LEAST_S (the delay can be
         near zero or negative: the output moves while the input ramps).
   hold  (CK rises, then D moves after gap): the least gap at which the latch keeps the old value and neither
@@ -41,11 +42,11 @@ def pushed_out(far_delay):
     return far_delay + max(PUSH_OUT * abs(far_delay), PUSH_OUT_LEAST_S)
 
 
-def judge(waves, inst, kind, rises, mid, swing, far_delay=None):
+def judge(waves, inst, kind, rises, mid, swing, far_delay=None, shares=plan.MIDDLE):
     """(whether the latch meets the definition at this gap, the figure: delay in s for setup, glitch share for
     hold)."""
     data_time = inst.events[0].at_s
-    first = min(event.at_s for event in inst.events) - plan.ramp_s(plan.QUICK_S) / 2 - 20e-12
+    first = min(event.at_s for event in inst.events) - plan.lead_s(plan.QUICK_S, shares) - 20e-12
     end = plan.stop_time([inst]) - 1e-12
     q, q_n = (waves[f"v({pin}_{inst.name})"] for pin in ("q", "q_n"))
     stored = 1 if waves.at(f"v(q_{inst.name})", end) > waves.at(f"v(q_n_{inst.name})", end) else 0
@@ -77,7 +78,7 @@ class Search:
         return (self.low + self.high) / 2
 
 
-def run(pool, cell, corner, netlists, data, load, name, port):
+def run(pool, cell, corner, netlists, data, load, name, port, shares=plan.MIDDLE):
     """{"setup_rise_s": ..., "setup_fall_s": ..., "hold_rise_s": ..., "hold_fall_s": ..., "trace": ...}."""
     levels = plan.pin_levels(data, cell, corner.vdd)
     low, high = levels["Q"]
@@ -86,7 +87,8 @@ def run(pool, cell, corner, netlists, data, load, name, port):
 
     def simulate(instances, stem):
         deck = lambda wrdata: decks.tran(cell, corner, instances, plan.QUICK_S, load, netlists, data, wrdata,
-                                         title=f"{cell} at {corner.name}: setup and hold, {stem}", bias_port=port)
+                                         title=f"{cell} at {corner.name}: setup and hold, {stem}", bias_port=port,
+                                         shares=shares)
         path, _ = pool.run(f"{name}.{stem}", deck, (cell, corner.name))
         return wv.read(path, until=plan.stop_time(instances))
 
@@ -96,13 +98,13 @@ def run(pool, cell, corner, netlists, data, load, name, port):
     waves = simulate(list(far.values()) + [inst for _, inst in ends], "ends")
     far_delay = {}
     for rises, inst in far.items():
-        ok, delay = judge(waves, inst, "setup", rises, mid, swing)
+        ok, delay = judge(waves, inst, "setup", rises, mid, swing, shares=shares)
         if not ok:
             raise CharError(f"{cell} at {corner.name}: the latch does not store D {'rising' if rises else 'falling'} "
                             f"with CK {FAR_S * 1e12:.0f} ps after it")
         far_delay[rises] = float(delay)
     for search, inst in ends:
-        ok, figure = judge(waves, inst, search.kind, search.rises, mid, swing, far_delay[search.rises])
+        ok, figure = judge(waves, inst, search.kind, search.rises, mid, swing, far_delay[search.rises], shares)
         at_end = inst.name.endswith("high")
         if ok != at_end:
             raise CharError(f"{cell} at {corner.name}: {search.kind} with D {'rising' if search.rises else 'falling'} "
@@ -112,7 +114,7 @@ def run(pool, cell, corner, netlists, data, load, name, port):
         instances = [instance(search.kind, search.rises, search.gap, f"s{step}") for search in searches]
         waves = simulate(instances, f"step{step}")
         for search, inst in zip(searches, instances):
-            ok, figure = judge(waves, inst, search.kind, search.rises, mid, swing, far_delay[search.rises])
+            ok, figure = judge(waves, inst, search.kind, search.rises, mid, swing, far_delay[search.rises], shares)
             search.trace.append((float(search.gap), bool(ok), float(figure)))
             if ok:
                 search.high = search.gap

@@ -90,9 +90,11 @@ Other targets:
 | `make datasheets` | docs/datasheets/, after `make signoff` and `make cold` |
 | `make test` | pytest, spread over TEST_WORKERS processes (default nproc) |
 
-`make char` runs 78 ngspice runs (one AC run of stv_bias a corner, then 20 a corner for stv_latch and 9 each for
-stv_mux2 and stv_buf_t1), one thread each, in a pool of CHAR_WORKERS workers (default nproc). Each deck holds one
-stv_bias, and each instance in it sees that stv_bias's output impedance as its own (docs/characterisation.md).
+`make char` runs 146 ngspice runs, one thread each, in a pool of CHAR_WORKERS workers (default nproc). A corner
+takes 14 to fit the Liberty's thresholds on a chain of stv_mux2 (stelvo/char/thresholds.py), then one AC run of
+stv_bias, 34 for stv_latch (12 grid points, its setup and hold search, and the same search with Stelvo cells
+driving D and CK) and 12 each for stv_mux2 and stv_buf_t1. Each deck holds one stv_bias, and each instance in it
+sees that stv_bias's output impedance as its own (docs/characterisation.md).
 
 ## CI and its budget
 
@@ -112,7 +114,7 @@ it keeps in build/signoff/stelvo, and its time is split by check with signoff's 
 
 | column | meaning |
 |---|---|
-| ran | how many times the stage ran (char runs three commands) |
+| ran | how many times the stage ran (char runs four commands) |
 | wall s, CPU s | elapsed and user plus system seconds of the stage's processes |
 | CPU/wall | near 2 on a 2-core machine where a stage keeps both cores busy, near 1 where it runs serially |
 | ngspice | ngspice runs of the stage; `-` where nothing was counted |
@@ -140,7 +142,10 @@ under 40 (docs/review.md, rows M2, U4 and M3).
   agreement benches latch_agreement and mux2_agreement are command benches (stelvo/agreement.py): they run the
   extracted netlist and the xschem netlist, its subcircuit renamed, side by side in one transient, and print
   the largest difference of their differential delays. `python3 -m stelvo.agreement CELL --corner tt` runs one
-  by hand after `make`.
+  by hand after `make`. path_timing (stelvo/path_timing.py) is a command bench too: the retimer's clock path and
+  four stv_mux2 in a chain, driven and loaded by Stelvo cells, on the transistors and in OpenSTA on the committed
+  Liberty. stelvo/latch_in_use.py finds the setup and hold that stv_latch needs when Stelvo cells drive it; the
+  characteriser calls it, and `python3 -m stelvo.latch_in_use --corner tt` holds a Liberty to it by hand.
 - xschem/: schematics and symbols, the source of truth for every netlist.
 - signoff/: the locked specification and limits, the project's configurations and the pending list.
 - lef/: committed LEF abstracts, written by stelvo/lef.py (`make lef-commit`).

@@ -111,3 +111,9 @@ later issues and stand in signoff/pending where they are not built.
 | one stv_bias a characterisation deck (docs/characterisation.md) | tests/test_bias_port.py: the fit against hand pairs and garbled output; the AC deck against a known 1.5 kOhm and 0.2 pF in ngspice; each cell's heaviest grid point (150 ps, 30 fF, tt) from `make char` against a deck with one stv_bias per instance, delays within 1 % or 0.3 ps; signoff's arcs check | the fitted port is 1,595 Ohm and 0.195 pF at tt, 2,119 Ohm and 0.197 pF at ss. `signoff run --only arcs,liberty,logic` on the Liberty of this characteriser (8-core machine, while the change was made): 344 of 344 arcs items, 28 of 28 logic and 41 of 41 liberty. Before the port was added, a plain shared VBIAS failed one energy item (stv_latch D to Q at tt, 27.82 against 10.81 fJ) and moved the select arcs of stv_mux2 by up to 3.3 ps at ss, 150 ps, 30 fF |
 | leakage is the cell's own | the fixture of signoff/stelvo.cells.toml puts stv_bias on a source of its own, as the characteriser does; its start values come with it | the leakage row of signoff/pending is gone: every leakage item passed in the same arcs run (stv_latch 1.230 mW at tt). Without start values for stv_bias, signoff's leakage deck found no operating point for stv_latch and stv_mux2 at ff_cold (`make cold` on 72290bf) and settled 7 % low at ss_cold; with them, the twelve leakage decks of tt, ss, ss_cold and ff_cold, rerun in ngspice outside signoff, converged to the Liberty's figures, and `make cold` on 7b3f895 passed 474 of 474 arcs items and ended SIGNOFF OPEN, every open item in signoff/pending |
 | the levels benches from a held start | tests/test_levels_extremes.py: the latch bench against the old power-up deck at ss, 1.35 V, every per-state figure within 0.1; a case with a holding latch started in the wrong state fails latch_swing and latch_swing_mismatch_least; tests/test_benches.py: every node that a bench or the fixture starts is a net of the netlists | on the extracted netlists at tt, ss, ss_cold and ff_cold, every figure within 0.03 mV and 0.03 uA of the power-up decks (signoff sim, while the change was made). The 180 mismatch samples at tt took 136 s of run time instead of about 2,230 s, and every sample reached its states |
+
+## Repair: paths of Stelvo cells driven by Stelvo cells
+
+| part | test or run | result |
+|---|---|---|
+| thresholds fitted on a stv_mux2 chain; latch setup raised to its need under Stelvo drivers | rows path_clock_* and path_chain_*, signoff at tt, ss, ss_cold, ff_cold | pass; chains within 6 % per edge, rising clock 7 to 16 ps late |
