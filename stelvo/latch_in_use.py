@@ -9,10 +9,8 @@ the ramp of D's driver against that of CK's. STA takes an arrival on a net drive
 its true pin crosses the Liberty's output threshold, so every result is stated between those crossings of D and
 CK at the latch pins.
 """
-import argparse
 import dataclasses
 import math
-import os
 import pathlib
 import re
 import sys
@@ -189,23 +187,6 @@ def stop_time(copies):
     return max(copy.end_s for copy in copies) + plan.STOP_OFFSET_S
 
 
-def cell_ports(data, netlists, cells):
-    ports = {}
-    for cell in cells:
-        if cell not in netlists:
-            raise LatchInUseError(f"no netlist given for {cell}")
-        try:
-            found = decks.netlist_ports(netlists[cell], cell)
-        except CharError as error:
-            raise LatchInUseError(str(error)) from None
-        wanted = spec.cell(data, cell)["ports"]
-        if [port.upper() for port in found] != [port.upper() for port in wanted]:
-            raise LatchInUseError(f"{netlists[cell]}: ports {' '.join(found)} differ from the spec's "
-                                  f"{' '.join(wanted)}")
-        ports[cell] = wanted
-    return ports
-
-
 def deck_text(copies, data, header, netlists, vdd, bias, wrdata, title, max_step=MAX_STEP_S):
     filled, used = [], set()
     for copy in copies:
@@ -214,7 +195,7 @@ def deck_text(copies, data, header, netlists, vdd, bias, wrdata, title, max_step
                        "instances": instances})
         for inst in instances:
             used |= set(inst.nodes.values())
-    ports = cell_ports(data, netlists, sorted({inst.cell for copy in filled for inst in copy["instances"]}))
+    ports = pt.cell_ports(data, netlists, sorted({inst.cell for copy in filled for inst in copy["instances"]}))
     for copy in filled:
         supplies = {"VCC": "vcc", "VEE": "vee", "VBIAS": copy["vbias"]}
         copy["instances"] = [(inst.name, [(inst.nodes | supplies)[port] for port in ports[inst.cell]], inst.cell)
@@ -468,49 +449,8 @@ def report_lines(needed, liberty, gaps):
 
 # --- one run -----------------------------------------------------------------------------------------------
 
-@dataclasses.dataclass
-class Setting:
-    name: str           # the corner, for the decks' titles
-    corner: ngspice.Corner
-    header: list        # lines: models, temperature, vdd
-    vdd: float
-    netlists: dict      # cell: path
-    lib: pathlib.Path
-    folder: pathlib.Path
-
-
-def signoff_setting(lib=None):
-    """The corner as signoff hands it to a command bench; SIGNOFF_NETLIST is its copy of stv_latch."""
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-               if not os.environ.get(name)]
-    if missing:
-        raise LatchInUseError(f"not run by signoff: {', '.join(missing)} unset (give --corner to run by hand)")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise LatchInUseError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}") from None
-    name = os.environ["SIGNOFF_CORNER"]
-    try:
-        corner = ngspice.get(name)
-    except ngspice.NgspiceSetupError as error:
-        raise LatchInUseError(str(error)) from None
-    netlists = pt.extracted_netlists(ROOT / "build" / "extracted")
-    netlists[CELL] = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    return Setting(name, corner, [f".include {os.environ['SIGNOFF_HEADER']}"], vdd, netlists,
-                   pathlib.Path(lib) if lib else pt.default_lib(corner, vdd), pathlib.Path(os.environ["SIGNOFF_DIR"]))
-
-
 def hand_setting(corner_name, lib=None, folder=None, extracted=None):
-    try:
-        corner = ngspice.get(corner_name)
-        models = ngspice.model_lines(corner)
-    except ngspice.NgspiceSetupError as error:
-        raise LatchInUseError(str(error)) from None
-    header = models + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-    return Setting(corner_name, corner, header, corner.vdd,
-                   pt.extracted_netlists(extracted or ROOT / "build" / "extracted"),
-                   pathlib.Path(lib) if lib else pt.default_lib(corner, corner.vdd),
-                   pathlib.Path(folder or ROOT / "build" / "latch_in_use" / corner_name))
+    return pt.hand_setting(corner_name, lib, folder, extracted, bench="latch_in_use")
 
 
 def check_netlists(setting):
@@ -546,18 +486,9 @@ def run(setting, data=None, max_step=MAX_STEP_S):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stelvo.latch_in_use", description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", help="run by hand at this corner of the limits files, not under signoff")
-    parser.add_argument("--lib", help="the Liberty to hold to the latch (default lib/<the corner's name>.lib)")
-    parser.add_argument("--folder", help="with --corner: the run folder (default build/latch_in_use/CORNER)")
-    parser.add_argument("--extracted", help="with --corner: the netlists' folder (default build/extracted)")
-    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_S * 1e12)
-    args = parser.parse_args(argv)
+    args = pt.bench_arguments("latch_in_use", __doc__.splitlines()[0], "the Liberty to hold to the latch", argv)
     try:
-        if args.corner:
-            setting = hand_setting(args.corner, args.lib, args.folder, args.extracted)
-        else:
-            setting = signoff_setting(args.lib)
+        setting = pt.bench_setting(args, CELL, "latch_in_use")
         lines = run(setting, max_step=args.max_step_ps * 1e-12)
     except (LatchInUseError, pt.PathTimingError, CharError, spec.SpecError) as error:
         print(f"latch_in_use: {error}", file=sys.stderr)

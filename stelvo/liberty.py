@@ -168,17 +168,20 @@ def cell_view(char, area, area_source):
             "latch": function["latch"], "inputs": inputs, "outputs": outputs, "pin_types": pin_types(cell)}
 
 
-def sdf_condition(when):
-    """A Liberty condition in SDF's words: "!A & B" is "A == 1'b0 && B == 1'b1"."""
-    if not when:
-        return ""
+def when_terms(when):
+    """[(pin, level)] of a Liberty condition that is a product of pins ("!A & B" is [("A", 0), ("B", 1)])."""
     terms = []
-    for term in when.split("&"):
+    for term in when.strip('"').split("&"):
         term = term.strip()
         if not re.fullmatch(r"!?[A-Z][A-Z0-9_]*", term):
-            raise LibertyError(f"condition {when!r}: only a product of pins is written as an SDF condition")
-        terms.append(f"{term.lstrip('!')} == 1'b{0 if term.startswith('!') else 1}")
-    return " && ".join(terms)
+            raise LibertyError(f"condition {when!r} is not a product of pins")
+        terms.append((term.lstrip("!"), 0 if term.startswith("!") else 1))
+    return terms
+
+
+def sdf_condition(when):
+    """A Liberty condition in SDF's words: "!A & B" is "A == 1'b0 && B == 1'b1"."""
+    return " && ".join(f"{pin} == 1'b{level}" for pin, level in when_terms(when)) if when else ""
 
 
 def pin_types(cell):

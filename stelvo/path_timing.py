@@ -169,9 +169,10 @@ def saved_vectors(circuit):
     return names
 
 
-def deck_text(circuit, data, header, netlists, vdd, wrdata, title, max_step=MAX_STEP_S):
+def cell_ports(data, netlists, cells):
+    """{cell: the spec's ports}, each cell's netlist holding its subcircuit with those ports in that order."""
     ports = {}
-    for cell in {inst.cell for inst in circuit.instances} | {"stv_bias"}:
+    for cell in cells:
         if cell not in netlists:
             raise PathTimingError(f"no netlist given for {cell}")
         try:
@@ -182,6 +183,11 @@ def deck_text(circuit, data, header, netlists, vdd, wrdata, title, max_step=MAX_
         if [port.upper() for port in found] != [port.upper() for port in wanted]:
             raise PathTimingError(f"{netlists[cell]}: ports {' '.join(found)} differ from the spec's {' '.join(wanted)}")
         ports[cell] = wanted
+    return ports
+
+
+def deck_text(circuit, data, header, netlists, vdd, wrdata, title, max_step=MAX_STEP_S):
+    ports = cell_ports(data, netlists, {inst.cell for inst in circuit.instances} | {"stv_bias"})
 
     instances, used = [], set()
     for inst in circuit.instances:
@@ -469,8 +475,8 @@ def extracted_netlists(folder):
     return {cell: pathlib.Path(folder) / f"{cell}.spice" for cell in CELLS}
 
 
-def signoff_setting(lib=None):
-    """The corner as signoff hands it to a command bench; SIGNOFF_NETLIST is its copy of stv_mux2."""
+def signoff_setting(lib=None, cell="stv_mux2"):
+    """The corner as signoff hands it to a command bench; SIGNOFF_NETLIST is its copy of cell."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
                if not os.environ.get(name)]
     if missing:
@@ -485,12 +491,12 @@ def signoff_setting(lib=None):
     except ngspice.NgspiceSetupError as error:
         raise PathTimingError(str(error)) from None
     netlists = extracted_netlists(ROOT / "build" / "extracted")
-    netlists["stv_mux2"] = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    netlists[cell] = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     return Setting(name, [f".include {os.environ['SIGNOFF_HEADER']}"], vdd, netlists,
                    pathlib.Path(lib) if lib else default_lib(corner, vdd), pathlib.Path(os.environ["SIGNOFF_DIR"]))
 
 
-def hand_setting(corner_name, lib=None, folder=None, extracted=None):
+def hand_setting(corner_name, lib=None, folder=None, extracted=None, bench="path_timing"):
     try:
         corner = ngspice.get(corner_name)
         models = ngspice.model_lines(corner)
@@ -499,7 +505,7 @@ def hand_setting(corner_name, lib=None, folder=None, extracted=None):
     header = models + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return Setting(corner_name, header, corner.vdd, extracted_netlists(extracted or ROOT / "build" / "extracted"),
                    pathlib.Path(lib) if lib else default_lib(corner, corner.vdd),
-                   pathlib.Path(folder or ROOT / "build" / "path_timing" / corner_name))
+                   pathlib.Path(folder or ROOT / "build" / bench / corner_name))
 
 
 def check_inputs(setting):
@@ -530,19 +536,28 @@ def liberty_levels(lib):
         raise PathTimingError(str(error)) from None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m stelvo.path_timing", description=__doc__.splitlines()[0])
+def bench_arguments(bench, description, lib_help, argv):
+    """The arguments of a command bench that signoff runs, or that runs by hand with --corner."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m stelvo.{bench}", description=description)
     parser.add_argument("--corner", help="run by hand at this corner of the limits files, not under signoff")
-    parser.add_argument("--lib", help="the Liberty to time (default lib/<the corner's name>.lib)")
-    parser.add_argument("--folder", help="with --corner: the run folder (default build/path_timing/CORNER)")
+    parser.add_argument("--lib", help=f"{lib_help} (default lib/<the corner's name>.lib)")
+    parser.add_argument("--folder", help=f"with --corner: the run folder (default build/{bench}/CORNER)")
     parser.add_argument("--extracted", help="with --corner: the netlists' folder (default build/extracted)")
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_S * 1e12)
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def bench_setting(args, cell, bench):
+    """By hand with --corner, else as signoff hands the corner over with cell as its netlist."""
+    if args.corner:
+        return hand_setting(args.corner, args.lib, args.folder, args.extracted, bench)
+    return signoff_setting(args.lib, cell)
+
+
+def main(argv=None):
+    args = bench_arguments("path_timing", __doc__.splitlines()[0], "the Liberty to time", argv)
     try:
-        if args.corner:
-            setting = hand_setting(args.corner, args.lib, args.folder, args.extracted)
-        else:
-            setting = signoff_setting(args.lib)
+        setting = bench_setting(args, "stv_mux2", "path_timing")
         edges, arrivals = run(setting, max_step=args.max_step_ps * 1e-12)
         lines = report_lines(edges, arrivals)
     except (PathTimingError, CharError, spec.SpecError) as error:

@@ -8,12 +8,11 @@ when condition is a state-dependent path. $setuphold takes the larger of the ris
 """
 import argparse
 import pathlib
-import re
 import sys
 
 import jinja2
 
-from . import libparse, spec
+from . import libparse, liberty, spec
 
 ROOT = spec.ROOT
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
@@ -47,16 +46,13 @@ def entry(table, slews, loads):
 
 def condition(when, cell):
     """A Liberty when ("!A & B") as a specify condition on the model's pair levels ("a == 1'b0 && b == 1'b1")."""
-    when = when.strip('"')
-    if not when:
+    if not when.strip('"'):
         return ""
-    terms = []
-    for term in when.split("&"):
-        term = term.strip()
-        if not re.fullmatch(r"!?[A-Z][A-Z0-9]*", term):
-            raise VerilogError(f"{cell}: condition {when!r} is not a product of true pins")
-        terms.append(f"{term.lstrip('!').lower()} == 1'b{0 if term.startswith('!') else 1}")
-    return " && ".join(terms)
+    try:
+        terms = liberty.when_terms(when)
+    except liberty.LibertyError as error:
+        raise VerilogError(f"{cell}: {error}") from None
+    return " && ".join(f"{pin.lower()} == 1'b{level}" for pin, level in terms)
 
 
 def template_axes(library):

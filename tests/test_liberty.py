@@ -501,3 +501,18 @@ def test_committed_constraints_cover_the_latch_in_use(corner, lib):
 def test_a_constraint_is_written_rounded_up(seconds, written):
     assert liberty.ns_up(seconds) == written
     assert float(written) * 1e-9 >= seconds
+
+
+@pytest.mark.parametrize("when, sdf, specify", [("!A & B", "A == 1'b0 && B == 1'b1", "a == 1'b0 && b == 1'b1"),
+                                                ("A & !B", "A == 1'b1 && B == 1'b0", "a == 1'b1 && b == 1'b0")])
+def test_a_condition_in_sdf_and_specify_words(when, sdf, specify):
+    assert liberty.sdf_condition(when) == sdf
+    assert verilog.condition(when, "stv_mux2") == specify
+
+
+@pytest.mark.parametrize("when", ["A | B", "!(A & B)", "A & b"])
+def test_a_condition_that_is_no_product_of_pins_fails(when):
+    with pytest.raises(liberty.LibertyError, match="not a product of pins"):
+        liberty.sdf_condition(when)
+    with pytest.raises(verilog.VerilogError, match="not a product of pins"):
+        verilog.condition(when, "stv_mux2")

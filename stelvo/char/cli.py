@@ -98,12 +98,12 @@ def dataclass_dict(arc):
 def latch_needs(pool, corner, shares, out):
     """What stv_latch needs when Stelvo cells drive D and CK (stelvo/latch_in_use.py), at the corner's output
     thresholds. Its runs go one at a time, so the search holds one worker of the pool throughout."""
-    from .. import latch_in_use  # it imports the path bench, which imports the Liberty writer
+    from .. import latch_in_use, path_timing  # they import the Liberty writer
     slot = pool.slots.get()
     try:
         found = latch_in_use.needs(corner.name, {"rise": shares["out_rise"], "fall": shares["out_fall"]},
                                    pathlib.Path(out) / "work" / "latch_in_use" / corner.name)
-    except latch_in_use.LatchInUseError as error:
+    except (latch_in_use.LatchInUseError, path_timing.PathTimingError) as error:
         raise CharError(f"stv_latch at {corner.name} driven by Stelvo cells: {error}") from None
     finally:
         pool.slots.put(slot)
