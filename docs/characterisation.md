@@ -43,16 +43,17 @@ tail, so the delay read there jumps with small changes of load, and the search s
 | ss_cold | 32.4 % | 67.6 % | 70.0 % | 17.48 / 16.20 ps |
 | ff_cold | 39.4 % | 60.6 % | 61.0 % | 10.81 / 10.22 ps |
 
-These come from the threshold fits of `make char` and `make char-cold` on the tree of the commit that brought the
-fit. An arrival in the Liberty is therefore not a pin's 50 % point. stelvo/path_timing.py reads both ends of a
-path where their pins cross the output threshold, as OpenSTA takes an arrival on a net that a cell drives.
+These come from the threshold fits of `make char` and `make char-cold` on the tree of 38a436d. An arrival in the
+Liberty is therefore not a pin's 50 % point. stelvo/path_timing.py reads both ends of a path where their pins cross
+the output threshold, as OpenSTA takes an arrival on a net that a cell drives.
 
 The fit is on one arc of one cell, so every other arc takes the same thresholds. A type I input (S of stv_mux2, CK
-of stv_latch) is driven by stv_buf_t1, whose pair crosses near the middle without the lift, and an output that
-S switched crosses near 52 %. Those arcs come out slower in OpenSTA than on the transistors: the retimer's clock
-path reads 7 to 16 ps late on a rising clock (path_timing at the four corners). A falling clock and the chains of
-data arcs agree within 6 %. The select arcs of stv_mux2 are split by the data pins (positive with A low and B
-high, negative with A high and B low), so that OpenSTA's earliest arrival through S takes the edge it names.
+of stv_latch) is driven by stv_buf_t1, whose pair crosses near the middle without the lift, and an output that S
+switched crosses near 52 %. Those arcs come out slower in OpenSTA than on the transistors: the retimer's clock path
+reads 7 to 16 ps late on a rising clock (path_timing in `make signoff` and `make cold` on 38a436d). A falling clock
+and the chains of data arcs agree within 6 %. The select arcs of stv_mux2 are split by the data pins (positive with
+A low and B high, negative with A high and B low), so that OpenSTA's earliest arrival through S takes the edge it
+names.
 
 ## Setup and hold
 
@@ -64,7 +65,7 @@ thresholds, where OpenSTA takes their arrivals. The Liberty states the larger of
 above, the latch driven by Stelvo cells needs more setup for D rising at tt, ss and ss_cold (34.1, 40.8 and 46.6 ps
 against the fixture's 32.0, 29.7 and 32.8 ps) and for D falling at ss and ss_cold (54.4 and 61.7 ps against 49.2
 and 47.7 ps); its hold is always less than the fixture's (figures from `make char` and `make char-cold` on the
-commit that brought the search; build/char/stv_latch/CORNER.json keeps both). The search with Stelvo drivers takes
+tree of 38a436d; build/char/stv_latch/CORNER.json keeps both). The search with Stelvo drivers takes
 11 runs a corner of about 25 s each, one at a time.
 
 ## One stv_bias a deck
