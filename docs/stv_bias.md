@@ -140,8 +140,10 @@ ss = mos_ss, hbt_wcs, res_wcs, cap_wcs. This design:
   line pg does not ring (0 crossings). The deck's step_overshoot_pct divides by the step in tail current, which
   the replica has made nearly zero, so it is no longer a useful figure.
 - A 20 uA, 2 ns current pulse into VBIAS, with 1, 4 and 32 tails on VBIAS, at tt 27 C, ss 125 C, ss -40 C and
-  ff -40 C, 1.35 and 1.65 V: VBIAS returns to within 0.5 mV in 33 to 127 ns with no ringing (a scratch deck, not
-  kept). Without MRC the loop oscillated at 111 MHz with one tail on VBIAS in an earlier sizing.
+  ff -40 C, 1.35 and 1.65 V: VBIAS returns to within 0.5 mV in 33 to 127 ns (a scratch deck, not kept). It rings
+  after the pulse: the locked row bias_kick_ring, whose second extremum may be at most a quarter of the first,
+  fails at most of its loads and corners, and its bench bias_kick is not built yet. Without MRC the loop
+  oscillated at 111 MHz with one tail on VBIAS in an earlier sizing.
 - VEE: a tail with its source (and bulk) 1 mV above stv_bias's VEE loses 0.49 to 0.55 % (tt 27 C), 0.39 to
   0.43 % (ss 125 C), 0.63 to 0.69 % (ss -40 C); 1 mV below, it gains 0.61 to 0.66 %, 0.47 to 0.51 %,
   0.75 to 0.80 %.
