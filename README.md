@@ -124,9 +124,11 @@ figure that could not be read is shown as `-`, and one estimated from file times
 `make check` when a stage is missing or its record is garbled.
 
 benchmarks/time_ci.sh runs `.ci/run` on a fresh clone of the current commit, pinned to two cores (`taskset -c
-0,1`) with an empty HOME, and prints its wall and CPU time and the stage table. On 7d4c4d8 (four cells, two
-arrays, eight faults) it took 23 min 22 s and 2,548 CPU-s: char 420 CPU-s, pytest 448, signoff 1,640, the rest
-under 40 (docs/review.md, rows M2, U4 and M3).
+0,1`) with an empty HOME, and prints its wall and CPU time and the stage table. On ec82366 (four cells, two
+arrays, eight faults) it took 23 min 32 s and 2,526 CPU-s: char 1,091 CPU-s (146 ngspice runs: the threshold
+fit and the latch's search with Stelvo drivers came with it), pytest 332, signoff 1,066, the rest under 40. On
+7d4c4d8 it had taken 23 min 22 s and 2,548 CPU-s, with char at 420 and signoff at 1,640 (docs/review.md, rows
+M2, U4 and M3).
 
 ## Layout of the repository
 
