@@ -18,7 +18,7 @@ import sys
 import jinja2
 
 from stelvo import libparse, libtiming, ngspice, path_timing as pt, spec
-from stelvo.char import CharError, bias_port, decks, plan, runner, setup_hold, waves as wv
+from stelvo.char import CharError, bias_port, plan, runner, setup_hold, waves as wv
 
 ROOT = spec.ROOT
 DRIVE_SLEW_S = 20e-12
@@ -216,65 +216,22 @@ def deck_text(copies, data, header, netlists, vdd, bias, wrdata, title, max_step
         stop_s=f"{stop_time(copies):.12g}", max_step_s=f"{max_step:.3g}", wrdata=wrdata)
 
 
-VBIAS_LINE = re.compile(r"^\s*v\(vbias\)\s*=\s*(\S+)\s*$", re.M)
-
-
-def bias_deck_text(setting):
-    frequency = f"{bias_port.PORT_HZ:g}"
-    return "\n".join([
-        f"stv_bias at {setting.name}: VBIAS and its output impedance at {bias_port.PORT_HZ / 1e9:g} GHz",
-        "* Written by stelvo/latch_in_use.py: the operating point of the stv_bias alone, then a 1 A AC current into",
-        "* VBIAS, so that v(vbias) is its output impedance (as stelvo/char/bias_port.py measures it).",
-        *setting.header,
-        ".option method=gear reltol=1e-3",
-        f'.include "{pathlib.Path(setting.netlists["stv_bias"]).resolve()}"',
-        f"VCC vcc 0 {setting.vdd:g}",
-        "VEE vee 0 0",
-        "XB vcc vee vbias stv_bias",
-        "IAC vee vbias dc 0 ac 1",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print v(vbias)",
-        f"ac lin 1 {frequency} {frequency}",
-        "let z_real = real(v(vbias))",
-        "let z_imag = imag(v(vbias))",
-        "print z_real z_imag",
-        "let points = length(frequency)",
-        "print points",
-        "quit",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def finite_number(text, what, path):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise LatchInUseError(f"{path}: {what} is garbled ({text!r})") from None
-    if not math.isfinite(value):
-        raise LatchInUseError(f"{path}: {what} is garbled ({text!r})")
-    return value
-
-
 def bias_point(setting):
-    """{"vbias_v", "resistance_ohm", "capacitance_f"} of a stv_bias alone at the setting's corner."""
+    """{"vbias_v", "resistance_ohm", "capacitance_f"} of a stv_bias alone at the setting's corner, from
+    stelvo/char/bias_port.py's deck under the setting's header."""
     folder = pathlib.Path(setting.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bias.sp").write_text(bias_deck_text(setting))
+    (folder / "bias.sp").write_text(bias_port.deck_text(setting.name, setting.header, setting.vdd,
+                                                        setting.netlists["stv_bias"]))
     try:
         ngspice.prepare_folder(folder)
         output = runner.run_ngspice(folder, "bias.sp")
         (folder / "bias.log").write_text(output)
         runner.check_output(output, folder / "bias.log")
         resistance, capacitance = bias_port.fit(output)
+        vbias = bias_port.operating_point(output)
     except (CharError, ngspice.NgspiceSetupError) as error:
-        raise LatchInUseError(str(error)) from None
-    found = VBIAS_LINE.findall(output)
-    if len(found) != 1:
-        raise LatchInUseError(f"the stv_bias run printed {len(found)} lines v(vbias) = ...; see {folder / 'bias.log'}")
-    vbias = finite_number(found[0], "v(vbias)", folder / "bias.log")
+        raise LatchInUseError(f"{error}; see {folder / 'bias.log'}") from None
     return {"vbias_v": vbias, "resistance_ohm": resistance, "capacitance_f": capacitance}
 
 

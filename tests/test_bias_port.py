@@ -132,3 +132,16 @@ def test_shared_bias_against_a_bias_per_instance(cell, tmp_path):
                 assert shared[name] == pytest.approx(delay, rel=0.01, abs=0.3e-12), (arc["pin"], arc["related"], edge, name)
                 compared += 1
     assert compared >= 2 * len(result["arcs"])
+
+
+@pytest.mark.parametrize("line, message", [(None, "printed 0 lines"), ("v(vbias) = 0.5x9", "garbled"),
+                                           ("v(vbias) = nan", "operating point is nan")],
+                         ids=["missing", "garbled", "not a number"])
+def test_a_vbias_that_cannot_be_read_fails(line, message):
+    output = printed(1600.0, 0.2e-12) + (f"\n{line}\n" if line else "")
+    with pytest.raises(CharError, match=message):
+        bias_port.operating_point(output)
+
+
+def test_vbias_is_read_from_its_line():
+    assert bias_port.operating_point(printed(1600.0, 0.2e-12) + "\nv(vbias) = 5.912345e-01\n") == 0.5912345

@@ -17,12 +17,33 @@ from . import CharError, corners, decks
 PORT_HZ = 2.5e9
 TEMPLATE = "bias_port.sp.j2"
 FIGURE = re.compile(r"^\s*(z_real|z_imag)\s*=\s*(\S+)\s*$", re.M)
+VBIAS = re.compile(r"^\s*v\(vbias\)\s*=\s*(\S+)\s*$", re.M)
+
+
+def deck_text(name, header, vdd, bias_netlist, frequency=PORT_HZ):
+    """The AC deck of the stv_bias alone under header (models, temperature), on a supply of vdd."""
+    return decks.ENV.get_template(TEMPLATE).render(
+        title=f"stv_bias at {name}: VBIAS and its output impedance at {frequency / 1e9:g} GHz", header=header,
+        vdd=f"{vdd:g}", bias_netlist=pathlib.Path(bias_netlist).resolve(), frequency=frequency)
 
 
 def deck(corner, bias_netlist, frequency=PORT_HZ):
-    return decks.ENV.get_template(TEMPLATE).render(corner=corner, models=corners.model_lines(corner),
-                                                   bias_netlist=pathlib.Path(bias_netlist).resolve(),
-                                                   frequency=frequency)
+    return deck_text(corner.name, corners.model_lines(corner) + [f".temp {corner.temp}"], corner.vdd, bias_netlist,
+                     frequency)
+
+
+def operating_point(output):
+    """VBIAS in V from the run's `print v(vbias)` at its operating point."""
+    found = VBIAS.findall(output)
+    if len(found) != 1:
+        raise CharError(f"the VBIAS impedance run printed {len(found)} lines v(vbias) = ...")
+    try:
+        volts = float(found[0])
+    except ValueError:
+        raise CharError(f"garbled v(vbias) = {found[0]!r} in the VBIAS impedance run") from None
+    if not math.isfinite(volts):
+        raise CharError(f"VBIAS at its operating point is {volts}")
+    return volts
 
 
 def fit(output, frequency=PORT_HZ):
@@ -50,7 +71,9 @@ def fit(output, frequency=PORT_HZ):
 
 
 def measure(pool, corner, bias_netlist):
-    """{"frequency_hz", "resistance_ohm", "capacitance_f"} of the stv_bias at this corner, from one ngspice run."""
+    """{"frequency_hz", "resistance_ohm", "capacitance_f", "vbias_v"} of the stv_bias at this corner, from one
+    ngspice run."""
     _, output = pool.run(f"stv_bias.{corner.name}.port", lambda wrdata: deck(corner, bias_netlist), ("stv_bias", corner.name))
     resistance, capacitance = fit(output)
-    return {"frequency_hz": PORT_HZ, "resistance_ohm": resistance, "capacitance_f": capacitance}
+    return {"frequency_hz": PORT_HZ, "resistance_ohm": resistance, "capacitance_f": capacitance,
+            "vbias_v": operating_point(output)}

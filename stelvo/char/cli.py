@@ -2,9 +2,9 @@
 
 Per cell and corner it runs len(SLEWS_S) * len(LOADS_F) transients (each holds every arc and both edges, one
 instance per side state) and, for stv_latch, the setup and hold search (1 + STEPS runs) and the same search with
-Stelvo cells driving D and CK (stelvo/latch_in_use.py), then writes
-build/char/CELL/CORNER.json and prints the count of ngspice runs. The thresholds of each corner come from
-build/char/thresholds/CORNER.json (python3 -m stelvo.char.thresholds).
+Stelvo cells driving D and CK (stelvo/latch_in_use.py), then writes build/char/CELL/CORNER.json and prints the
+count of ngspice runs. The thresholds of each corner come from build/char/thresholds/CORNER.json (python3 -m
+stelvo.char.thresholds).
 """
 import argparse
 import concurrent.futures
@@ -169,7 +169,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: nproc)")
     parser.add_argument("--out", default=str(OUT))
-    parser.add_argument("--thresholds", default=str(thresholds.OUT), help="the input thresholds' folder")
+    parser.add_argument("--thresholds", default=str(thresholds.OUT), help="the thresholds' folder")
     args = parser.parse_args(argv)
 
     # Check every corner before the first run: a misspelt one would otherwise fail only after the others finish.

@@ -101,7 +101,8 @@ CELLS = {
                  Arc("Q_N", "D", "combinational", "negative_unate"), Arc("Q_N", "CK", "falling_edge", "non_unate")),
     },
     # S to Y is positive with A low and B high and negative with A high and B low: one arc each, so that a
-    # table holds one input edge for each output edge (the input thresholds differ by edge).
+    # table holds one edge of S for each edge of Y, and OpenSTA's earliest arrival through S is that edge's own
+    # (a non_unate table holds the slower of both).
     "stv_mux2": {
         "instances": MUX_INSTANCES,
         "arcs": (Arc("Y", "A", "combinational", "positive_unate"), Arc("Y", "B", "combinational", "positive_unate"),
@@ -116,11 +117,6 @@ CELLS = {
         "arcs": (Arc("Y", "A", "combinational", "positive_unate"), Arc("Y_N", "A", "combinational", "negative_unate")),
     },
 }
-
-
-def input_rises(instance, measure):
-    """Whether the related pin rises at a measure's event."""
-    return instance.events[measure.event].level == 1
 
 
 def cell_plan(name):

@@ -12,19 +12,23 @@ OpenSTA extrapolates below a table's first index.
 ## Thresholds and input edges
 
 A Stelvo output pair is not a pair of equal and opposite ramps. When a data input switches a cell, the input's
-common mode lifts the tail node as the pair crosses, and the output pair crosses about two thirds of the way up
-its swing (65 % at tt on a chain of stv_mux2). Its rising pin is the slow one: it passes 50 % about 7 ps before
-the pair crosses at tt, and its falling pin about 3 ps after. The receiver in turn switches about 2.6 ps later
-than it would on equal ramps of the same differential slope, because its own tail must follow the lifted common
-mode. A table measured from equal ramps at 50 % therefore read 2 to 5 ps for a rising A to Y arc of stv_mux2,
-where a stv_mux2 driven by a stv_mux2 takes 13.5 ps at tt, and paths added up short by 30 to 40 %.
+common mode lifts the tail node as the pair crosses, and the output pair crosses about two thirds of the way up its
+swing (65 % at tt on a chain of stv_mux2). Its rising pin is the slow one: it passes 50 % about 7 ps before the
+pair crosses at tt, and its falling pin about 3 ps after. The receiver in turn switches about 2.6 ps later than it
+would on equal ramps of the same differential slope, because its own tail must follow the lifted common mode. These
+figures come from scratch decks at tt run during this repair (a chain of stv_mux2, and one stv_mux2 replaying a
+chain stage's input pair with and without its common mode), not kept. A table measured from equal ramps at 50 %
+therefore read 2 to 5 ps for a rising A to Y arc of stv_mux2 (the Liberty of a994c14), where a stv_mux2 driven by a
+stv_mux2 takes 13.5 ps at tt (the threshold fit's chain), and the clock path came out 33 to 43 % early in OpenSTA
+(path_timing on a994c14's Liberty at the four corners).
 
 signoff's arcs check drives each pin of a pair so that it crosses its own edge's input threshold at the same
 instant, and the characteriser drives its pins the same way (stelvo/char/plan.py). We keep the two input
 thresholds at 50 % - k and 50 % + k. The pair then still crosses at the middle of its swing, k ramps after the
 event, on both edges. The middle matters for the clock: a stv_buf_t1 output pair crosses at 49 %, and a
 stv_latch whose clock pair crosses at 55 % or more shows a glitch of a quarter of the swing or more on its held
-output as it closes (at 65 %, half the swing), so signoff could not hold its hold time. The output threshold is
+output as it closes (at 65 %, half the swing; scratch runs of the hold search at tt and ss_cold, not kept), so
+signoff could not hold its hold time. The output threshold is
 one level for both edges.
 
 stelvo/char/thresholds.py fits k and the output threshold at each corner, before the characterisation. It runs a
@@ -49,11 +53,11 @@ the output threshold, as OpenSTA takes an arrival on a net that a cell drives.
 
 The fit is on one arc of one cell, so every other arc takes the same thresholds. A type I input (S of stv_mux2, CK
 of stv_latch) is driven by stv_buf_t1, whose pair crosses near the middle without the lift, and an output that S
-switched crosses near 52 %. Those arcs come out slower in OpenSTA than on the transistors: the retimer's clock path
-reads 7 to 16 ps late on a rising clock (path_timing in `make signoff` and `make cold` on 38a436d). A falling clock
-and the chains of data arcs agree within 6 %. The select arcs of stv_mux2 are split by the data pins (positive with
-A low and B high, negative with A high and B low), so that OpenSTA's earliest arrival through S takes the edge it
-names.
+switched crosses near 52 % (scratch runs of the clock path at tt, not kept). Those arcs come out slower in OpenSTA
+than on the transistors: the retimer's clock path reads 7 to 16 ps late on a rising clock (path_timing in `make
+signoff` and `make cold` on 38a436d). A falling clock and the chains of data arcs agree within 6 %. The select arcs
+of stv_mux2 are split by the data pins (positive with A low and B high, negative with A high and B low), so that
+OpenSTA's earliest arrival through S takes the edge it names.
 
 ## Setup and hold
 
