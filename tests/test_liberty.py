@@ -120,6 +120,35 @@ def test_header_names_each_cells_pins_by_level_type(written):
     assert "a type I pin swings VCC to VCC - 0.4 V" in header
 
 
+def header_of(path):
+    return " ".join(line.lstrip(" *") for line in path.read_text().split("library (", 1)[0].splitlines())
+
+
+def test_header_states_the_input_and_output_thresholds(written):
+    header = header_of(written)
+    levels = libtiming.thresholds(written)
+    assert (f"Input thresholds are {levels['input_rise'] * 100:.1f} % of a pin's own swing on a rising edge and "
+            f"{levels['input_fall'] * 100:.1f} % on a falling one") in header
+    assert f"The output threshold, {levels['output_rise'] * 100:.1f} % on both edges," in header
+    assert "An arrival is therefore not the time a pair crosses." in header
+    assert "so an arrival is the time a pair crosses" not in header
+
+
+def test_header_states_unequal_output_thresholds_by_edge(char_dir, tmp_path):
+    source = char_dir / "stv_mux2" / "tt.json"
+    data = json.loads(source.read_text())
+    data["thresholds_pct"]["output_fall"] = data["thresholds_pct"]["output_rise"] + 3
+    for cell in liberty.DEFAULT_CELLS:
+        path = char_dir / cell / "tt.json"
+        cell_data = json.loads(path.read_text())
+        cell_data["thresholds_pct"] = data["thresholds_pct"]
+        path.write_text(json.dumps(cell_data))
+    header = header_of(liberty.write("tt", char_dir=char_dir, out=tmp_path / "lib", areas=AREAS))
+    rise, fall = data["thresholds_pct"]["output_rise"], data["thresholds_pct"]["output_fall"]
+    assert f"The output thresholds, {rise} % on a rising edge and {fall} % on a falling one," in header
+    assert "on both edges" not in header
+
+
 def test_latch_constraints_and_arcs(written):
     pins = {pin.args[0]: pin for pin in cell_group(written, "stv_latch").all("pin")}
     kinds = sorted((t.attributes["related_pin"], t.attributes["timing_type"]) for t in pins["D"].all("timing"))

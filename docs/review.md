@@ -117,3 +117,4 @@ later issues and stand in signoff/pending where they are not built.
 | part | test or run | result |
 |---|---|---|
 | thresholds fitted on a stv_mux2 chain; latch setup raised to its need under Stelvo drivers | rows path_clock_* and path_chain_*, signoff at tt, ss, ss_cold, ff_cold | pass; chains within 6 % per edge, rising clock 7 to 16 ps late |
+| the Liberty's header | tests/test_liberty.py, its header cases; make char, make char-cold | it called the input thresholds an output pair's crossing and an arrival the crossing; it now states both thresholds; tables, attributes and Verilog unchanged |
